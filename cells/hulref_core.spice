@@ -103,10 +103,10 @@ XR1b_29 r1b_28 r1f vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR1f r1f a vss sky130_fd_pr__res_high_po W=1.41 L=2.6  ; centres code 16 on 1.200 V at tt
 
 * input chopper
-XMc1 a g2 ph1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc2 b g1 ph1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3 a g1 ph2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc4 b g2 ph2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1 a ph1 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2 b ph1 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3 a ph2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4 b ph2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair in its own well
 XMp1 d1 g1 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; long for 1/f and offset, weak inversion at 1 uA

@@ -1,0 +1,46 @@
+hulref noise: output noise 10 Hz to 100 kHz, an estimate from .noise in the static phases
+* ngspice has no periodic noise analysis, so the chopper's modulation of 1/f noise is not modelled
+.include cells/hulref.spice
+
+.param clk_high = 1
+Vdd vdd 0 {vdd}
+Eclk clksrc 0 vdd 0 {clk_high}
+Rclk clksrc clk 1k
+Cclk clk 0 2p
+Et4 trim4 0 vdd 0 1
+Ers range_sel 0 vdd 0 {range_sel}
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 0
+
+xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
+Cload vref 0 100p
+Btk tk 0 V=temper+273.15
+
+.control
+set num_threads=1
+op
+let core = v(xdut.xcore.b) - v(xdut.xcore.e2)
+let floor = 0.5*0.058*v(tk)/300.15
+set core_high = "$&core"
+set floor = "$&floor"
+noise v(vref) vdd dec 10 10 100k 1
+set plot_high = "$curplot"
+echo "integrated contributions in the static phase with clk high, V^2, an estimate from .noise:"
+print all
+alterparam clk_high = 0
+reset
+op
+let core = v(xdut.xcore.b) - v(xdut.xcore.e2)
+set core_low = "$&core"
+noise v(vref) vdd dec 10 10 100k 1
+let total_high = {$plot_high}.onoise_total
+let vn_uvrms = 1e6*sqrt((total_high^2 + onoise_total^2)/2)
+if $core_high > $floor & $core_low > $floor
+  print vn_uvrms
+else
+  echo "core current below half its nominal value, run void"
+end
+.endc
+.end

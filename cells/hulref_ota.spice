@@ -1,0 +1,60 @@
+* hulref_ota: chopped folded-cascode amplifier with its ripple filter
+.subckt hulref_ota vdd vss tail d1 d2 ph1 ph1b ph2 ph2b gate vbp vbpc vbn vbnc
+
+* tail source
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, copy of the vbp diode
+
+* folding sinks
+XMs1 d1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, same W/L as the vbn diode, long for offset
+XMs2 d2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output chopper, NMOS side
+XMcn1 d1 ph1 n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn2 d2 ph1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn3 d1 ph2 n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn4 d2 ph2 n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS cascodes
+XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS mirror
+XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; long for offset, chopped by the P side
+XMm2 p2 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output chopper, PMOS side
+XMcp1 p1 ph1b c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp2 p2 ph1b c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp3 p1 ph2b c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp4 p2 ph2b c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascodes
+XMpc1 x vbpc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpc2 out vbpc c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation, to vdd so the pass gate follows the supply
+XCc out vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50  ; 5 pF, the filter capacitor adds to it below the filter pole
+
+* ripple filter
+XRf1 out rf1 vss sky130_fd_pr__res_high_po W=0.35 L=108  ; narrowest drawable width keeps 1 Mohm short
+XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf6 rf5 rf6 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po W=0.35 L=108
+XRf10 rf9 gate vss sky130_fd_pr__res_high_po W=0.35 L=108
+XCf gate vdd sky130_fd_pr__cap_mim_m3_1 W=70 L=70  ; 10 pF, pole near 16 kHz, three times the loop crossing
+
+* wire load estimate
+Cw_out out vss 20f
+Cw_x x vss 10f
+Cw_n1 n1 vss 5f
+Cw_n2 n2 vss 5f
+Cw_c1 c1 vss 5f
+Cw_c2 c2 vss 5f
+Cw_gate gate vss 10f
+
+.ends hulref_ota

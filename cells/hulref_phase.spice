@@ -1,0 +1,82 @@
+* hulref_phase: two-phase non-overlapping clock for the choppers
+.subckt hulref_phase vdd vss clk ph1 ph1b ph2 ph2b
+
+* Schmitt trigger input
+XMsn1 sn clk vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long to keep the crowbar current low on slow edges
+XMsn2 s clk sn vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsn3 vdd s sn vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsp1 sp clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsp2 s clk sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsp3 vss s sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* input buffer
+XMbn c s vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbp c s vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* true and complement clock
+XMan c vdd a vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pass gate matches the delay of the inverter below
+XMap c vss a vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbbn b c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbbp b c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase 1 NAND
+XMg1n1 x1 a g1m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n2 g1m f2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p1 x1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p2 x1 f2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase 2 NAND
+XMg2n1 x2 b g2m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2n2 g2m f1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p1 x2 b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p2 x2 f1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase 1 split
+XMt1n x1 vdd t1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pass gate against the inverter so ph1 and ph1b switch together
+XMt1p x1 vss t1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1n u1 x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi1p u1 x1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase 2 split
+XMt2n x2 vdd t2 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMt2p x2 vss t2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2n u2 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi2p u2 x2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output drivers
+XMd1n ph1 t1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1p ph1 t1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1bn ph1b u1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1bp ph1b u1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2n ph2 t2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2p ph2 t2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2bn ph2b u2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2bp ph2b u2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* phase 1 feedback delay
+XMe1n1 e1a ph1b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; tapped after the driver so the gap covers the driver delay, L=10 sets about 30 ns
+XMe1p1 e1a ph1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1n2 e1b e1a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe1p2 e1b e1a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1n3 e1c e1b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe1p3 e1c e1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1n4 f1 e1c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe1p4 f1 e1c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase 2 feedback delay
+XMe2n1 e2a ph2b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe2p1 e2a ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2n2 e2b e2a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe2p2 e2b e2a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2n3 e2c e2b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe2p3 e2c e2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2n4 f2 e2c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe2p4 f2 e2c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimate
+Cw_ph1 ph1 vss 5f
+Cw_ph1b ph1b vss 5f
+Cw_ph2 ph2 vss 5f
+Cw_ph2b ph2b vss 5f
+
+.ends

@@ -1,0 +1,289 @@
+"""Runner for the command benches: compose the deck, run ngspice, post-process."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hulref import measure
+from hulref.ngspice import SETTINGS, is_error_line
+
+REPO = Path(__file__).resolve().parents[1]
+TOP_LEVEL = REPO / "cells" / "hulref.spice"
+
+RUN_DECK = "run.sp"
+RUN_LOG = "run.log"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Printed twice (echo and print) a figure may differ in the last digits
+DUPLICATE_TOLERANCE = 1e-5
+
+STARTUP_FINAL_PERIODS = 10
+STARTUP_TOLERANCE = 0.001
+STARTUP_FINAL_WINDOW = 0.05
+SUPPLY_REACHED = 0.999
+
+
+class RunError(Exception):
+    pass
+
+
+# Deck composition
+
+def compose(deck_path, header_path, netlist_path, top_path=TOP_LEVEL):
+    """Text of run.sp: title, header, both includes, then the rest of the deck."""
+    deck_lines = _read(deck_path, "deck").splitlines()
+    if not deck_lines:
+        raise RunError(f"deck {deck_path} is empty")
+    header = _read(header_path, "header")
+    for path, what in ((netlist_path, "netlist"), (top_path, "top level")):
+        if not Path(path).is_file():
+            raise RunError(f"{what} {path} does not exist")
+
+    lines = [deck_lines[0]]
+    lines += header.splitlines()
+    lines.append(f".include {Path(netlist_path).resolve()}")
+    lines.append(f".include {Path(top_path).resolve()}")
+    lines += deck_lines[1:]
+    return "\n".join(lines) + "\n"
+
+
+def _read(path, what):
+    if path is None:
+        raise RunError(f"no {what} given")
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {what} {path}: {error}") from error
+
+
+def write_spiceinit(folder):
+    Path(folder, ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+
+
+def run_ngspice(folder, deck=RUN_DECK, log=RUN_LOG):
+    """Run ngspice in batch mode in folder and return the lines of its log."""
+    folder = Path(folder)
+    log_path = folder / log
+    with open(log_path, "w") as log_file:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                stdin=subprocess.DEVNULL,
+            )
+        except OSError as error:
+            raise RunError(f"cannot start ngspice: {error}") from error
+    lines = log_path.read_text(errors="replace").splitlines()
+    errors = [line.strip() for line in lines if is_error_line(line)]
+    if errors:
+        raise RunError(f"ngspice reported errors (see {log_path}): " + " | ".join(errors[:5]))
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with status {result.returncode} (see {log_path})")
+    return lines
+
+
+# Parsing
+
+def parse_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"'{text}' is not finite")
+    return value
+
+
+def parse_figures(lines):
+    """The name = value lines of a log as a dict of floats."""
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = parse_number(text)
+        except RunError as error:
+            raise RunError(f"line {number}: {name}: {error}") from None
+        if name in figures:
+            previous = figures[name]
+            if abs(value - previous) > DUPLICATE_TOLERANCE * max(abs(value), abs(previous)):
+                raise RunError(f"line {number}: {name} printed twice, {previous} and {value}")
+            continue
+        figures[name] = value
+    return figures
+
+
+def read_data(path):
+    """A wrdata file (wr_singlescale, wr_vecnames) as a dict of column arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"data file {path} was not written")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RunError(f"data file {path} holds no data rows")
+    names = [name.lower() for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise RunError(f"data file {path} repeats a vector name")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise RunError(f"{path} line {number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            rows.append([parse_number(field) for field in fields])
+        except RunError as error:
+            raise RunError(f"{path} line {number}: {error}") from None
+    table = np.array(rows, dtype=float)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    name = name.lower()
+    if name in data:
+        return data[name]
+    # A branch current can be written as i(x) or x#branch
+    match = re.fullmatch(r"i\((.+)\)", name)
+    alias = f"{match.group(1)}#branch" if match else None
+    if alias in data:
+        return data[alias]
+    raise RunError(f"data file has no column {name} (it has {', '.join(data)})")
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RunError("the deck did not print " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+def _measured(function, *args, **kwargs):
+    try:
+        return function(*args, **kwargs)
+    except ValueError as error:
+        raise RunError(f"{function.__name__}: {error}") from None
+
+
+# Post-processing
+
+def post_chop(figures, data):
+    period, start, high, low = need(figures, "chop_period", "chop_start", "static_high", "static_low")
+    time, vref = column(data, "time"), column(data, "v(vref)")
+    average = _measured(measure.chopped_average, time, vref, period, start)
+    ripple = _measured(measure.ripple_pp, time, vref, period, start)
+    if average <= 0:
+        raise RunError(f"chopped VREF average is {average} V")
+    return [
+        ("offset_mv", (average - (high + low) / 2) * 1e3),
+        ("offset_unchopped_mv", (high - low) / 2 * 1e3),
+        ("ripple_pct", ripple / average * 100),
+        ("vref_avg", average),
+    ]
+
+
+def post_startup(figures, data):
+    ramp_cross, vdd_set, nominal, period, stop = need(
+        figures, "ramp_cross", "vdd_set", "vref_nominal", "chop_period", "sim_stop"
+    )
+    time, vref, vdd = column(data, "time"), column(data, "v(vref)"), column(data, "v(vdd)")
+    if time[-1] < stop * (1 - 1e-9):
+        raise RunError(f"the transient stopped at {time[-1]} s, before {stop} s")
+    if vdd[-1] < SUPPLY_REACHED * vdd_set:
+        raise RunError(f"the supply ends at {vdd[-1]} V and never reached {vdd_set} V")
+
+    final_start = time[-1] - STARTUP_FINAL_PERIODS * period
+    final = _measured(
+        measure.chopped_average, time, vref, period, final_start, periods=STARTUP_FINAL_PERIODS
+    )
+    settle = None
+    if abs(final - nominal) <= STARTUP_FINAL_WINDOW * abs(nominal):
+        settle = _measured(
+            measure.settling_time, time, vref, final, STARTUP_TOLERANCE, ramp_cross, period
+        )
+
+    # A stuck start reports the whole simulated span, which fails the limit
+    if settle is None:
+        return [("settle_ms", (stop - ramp_cross) * 1e3), ("stuck", 1), ("vref_final", final)]
+    return [("settle_ms", settle * 1e3), ("stuck", 0), ("vref_final", final)]
+
+
+def post_iq(figures, data):
+    period, start = need(figures, "chop_period", "iq_start")
+    time, current = column(data, "time"), column(data, "i(vdd)")
+    # ngspice gives the current into the + terminal of the supply
+    supply = -current
+    average = _measured(measure.chopped_average, time, supply, period, start)
+    if average <= 0:
+        raise RunError(f"mean supply current is {average} A, not a current drawn from vdd")
+    return [("idd_ua", average * 1e6)]
+
+
+POSTS = {
+    "chop": ("chop.txt", post_chop),
+    "startup": ("startup.txt", post_startup),
+    "iq": ("iq.txt", post_iq),
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"environment variable {name} is not set")
+    return value
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.9g}"
+
+
+def run(deck, post, top=TOP_LEVEL):
+    if post not in POSTS:
+        raise RunError(f"unknown post-processing '{post}', expected one of {', '.join(POSTS)}")
+    data_name, function = POSTS[post]
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    if not folder.is_dir():
+        raise RunError(f"run folder {folder} does not exist")
+
+    (folder / RUN_DECK).write_text(compose(deck, header, netlist, top))
+    write_spiceinit(folder)
+
+    # Remove an old data file so that a run which writes none cannot pass
+    data_path = folder / data_name
+    if data_path.exists():
+        data_path.unlink()
+
+    lines = run_ngspice(folder)
+    figures = parse_figures(lines)
+    data = read_data(data_path)
+    return function(figures, data)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hulref.run")
+    parser.add_argument("deck")
+    parser.add_argument("post", choices=sorted(POSTS))
+    parser.add_argument("--top", default=str(TOP_LEVEL), help="top-level netlist to include")
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.deck, args.post, args.top)
+    except RunError as error:
+        print(f"hulref.run: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
