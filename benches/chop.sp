@@ -40,6 +40,7 @@ alter vclk dc = 0
 op
 let static_low = v(vref)
 let core = v(xdut.xcore.b) - v(xdut.xcore.e2)
+let floor = 0.5*0.058*v(tk)/300.15
 if core > floor
   print static_low
 else

@@ -1,9 +1,11 @@
 hulref noise: output noise 10 Hz to 100 kHz, an estimate from .noise in the static phases
 * ngspice has no periodic noise analysis, so the chopper's modulation of 1/f noise is not modelled
 .include cells/hulref.spice
+* The noise analysis repeats the operating point without the gmin-stepping fallback, so it gets more iterations
+.options itl1=1000
 
 .param clk_high = 1
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} ac 1
 Eclk clksrc 0 vdd 0 {clk_high}
 Rclk clksrc clk 1k
 Cclk clk 0 2p

@@ -65,7 +65,7 @@ XR2_27 r2_26 r2_27 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR2_28 r2_27 r2_28 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR2_29 r2_28 r2_29 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR2_30 r2_29 r2f vss sky130_fd_pr__res_high_po W=1.41 L=24.06
-XR2f r2f b vss sky130_fd_pr__res_high_po W=1.41 L=48.5  ; equals R1a less one unit plus R1f plus the 31 trim segments
+XR2f r2f b vss sky130_fd_pr__res_high_po W=1.41 L=40.4  ; R1f plus the 31 trim segments less one unit, so R2 equals R1
 
 * R1a, top to trim_hi
 XR1a_01 top trim_hi vss sky130_fd_pr__res_high_po W=1.41 L=24.06  ; same unit
@@ -98,9 +98,8 @@ XR1b_24 r1b_23 r1b_24 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR1b_25 r1b_24 r1b_25 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR1b_26 r1b_25 r1b_26 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR1b_27 r1b_26 r1b_27 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
-XR1b_28 r1b_27 r1b_28 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
-XR1b_29 r1b_28 r1f vss sky130_fd_pr__res_high_po W=1.41 L=24.06
-XR1f r1f a vss sky130_fd_pr__res_high_po W=1.41 L=2.6  ; centres code 16 on 1.200 V at tt
+XR1b_28 r1b_27 r1f vss sky130_fd_pr__res_high_po W=1.41 L=24.06
+XR1f r1f a vss sky130_fd_pr__res_high_po W=1.41 L=19.9  ; centres code 16 on 1.200 V at tt
 
 * input chopper
 XMc1 a ph1 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

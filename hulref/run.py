@@ -19,6 +19,7 @@ TOP_LEVEL = REPO / "cells" / "hulref.spice"
 RUN_DECK = "run.sp"
 RUN_LOG = "run.log"
 
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Printed twice (echo and print) a figure may differ in the last digits
@@ -49,9 +50,39 @@ def compose(deck_path, header_path, netlist_path, top_path=TOP_LEVEL):
     lines = [deck_lines[0]]
     lines += header.splitlines()
     lines.append(f".include {Path(netlist_path).resolve()}")
+    lines += [f".include {path}" for path in missing_leaves(netlist_path, top_path)]
     lines.append(f".include {Path(top_path).resolve()}")
     lines += deck_lines[1:]
     return "\n".join(lines) + "\n"
+
+
+def subcircuits(text):
+    return {match.lower() for match in SUBCKT_LINE.findall(text)}
+
+
+def missing_leaves(netlist_path, top_path):
+    """Schematics of the leaves that the top level uses and the given netlist does not define.
+
+    signoff's netlist for a command bench holds only the bench's own cell, so the other
+    leaves come from cells/ beside the top level.
+    """
+    defined = subcircuits(_read(netlist_path, "netlist"))
+    top_text = _read(top_path, "top level")
+    defined |= subcircuits(top_text)
+    used = []
+    for line in top_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            name = fields[-1].lower()
+            if name not in defined and name not in used:
+                used.append(name)
+    paths = []
+    for name in used:
+        path = Path(top_path).resolve().parent / f"{name}.spice"
+        if not path.is_file():
+            raise RunError(f"no netlist defines {name}, and {path} does not exist")
+        paths.append(path)
+    return paths
 
 
 def _read(path, what):

@@ -4,7 +4,7 @@ import math
 import sys
 
 # Q1 base-emitter voltage at 27 C
-VBE1 = 0.777
+VBE1 = 0.769
 
 # One code moves RPTAT by this share of the centre-code RPTAT
 STEP = 0.001968

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
         (1.2034, 12),
         (1.1966, 20),
         (1.1875, 31),
-        (1.2125, 1),
+        (1.2131, 1),
         (1.2137, 0),
     ],
 )
@@ -34,15 +34,15 @@ def test_high_reading_gives_lower_code():
 
 
 def test_step_is_a_share_of_vref_minus_vbe():
-    # One code at a reading of 1.2 V moves VREF by about 0.83 mV
+    # One code at a reading of 1.2 V moves VREF by about 0.85 mV
     volts_per_code = trim.STEP * (1.2 - trim.VBE1)
-    assert volts_per_code == pytest.approx(0.8325e-3, rel=1e-3)
+    assert volts_per_code == pytest.approx(0.8482e-3, rel=1e-3)
     assert trim.trim_code(1.2 + 2 * volts_per_code) == (14, False)
     assert trim.trim_code(1.2 - 2 * volts_per_code) == (18, False)
 
 
 def test_clamps():
-    assert trim.trim_code(1.1874) == (31, True)
+    assert trim.trim_code(1.1870) == (31, True)
     assert trim.trim_code(1.18) == (31, True)
     assert trim.trim_code(1.2145) == (0, True)
     assert trim.trim_code(1.22) == (0, True)
