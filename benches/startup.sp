@@ -17,7 +17,7 @@ xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 .csparam vdd_set = {vdd}
 .csparam ramp_cross = {ramp*3.0/vdd}
-.csparam sim_stop = {ramp*3.0/vdd + 1.3m}
+.csparam sim_stop = {ramp + 1.3m}
 .csparam vref_nominal = {1.2*(1+range_sel)}
 
 .control
@@ -28,6 +28,10 @@ save vref vdd
 tran 10n $&sim_stop 0 50n uic
 wrdata startup.txt v(vref) v(vdd)
 let chop_period = 5u
-print ramp_cross vdd_set vref_nominal chop_period sim_stop
+print ramp_cross
+print vdd_set
+print vref_nominal
+print chop_period
+print sim_stop
 .endc
 .end

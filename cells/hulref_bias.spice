@@ -28,7 +28,7 @@ XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=
 XMsp vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMspc vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode for the PMOS cascodes
+XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode puts vbpc low enough for the weak mirror
 
 * sense copy for the start-up, 1 uA
 XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=54
