@@ -4,7 +4,7 @@
 * pass device, 5 uA into the core
 XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=54  ; unit of every degeneration string, 51 kohm
 XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMpass top gate sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 0.5 V across 102 kohm holds the gain from gate to top near one
+XMpass top gate sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=30 L=6 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; long for output resistance, which sets the supply rejection at slow_cold
 
 * copy for vbn, 2 uA
 XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=54
@@ -12,7 +12,7 @@ XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMcn vbn gate rn5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2/5 of the pass device, 5/2 of its resistor
+XMcn vbn gate rn5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 2/5 of the pass device, 5/2 of its resistor
 XMdn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy for vbnc, 2 uA
@@ -21,7 +21,7 @@ XRnc2 rnc1 rnc2 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRnc3 rnc2 rnc3 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRnc4 rnc3 rnc4 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRnc5 rnc4 rnc5 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMcnc vbnc gate rnc5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcnc vbnc gate rnc5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode puts vbnc 0.25 V above vbn for the cascodes
 
 * PMOS biases from vbn
@@ -41,7 +41,7 @@ XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMsense sense gate rs10 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsense sense gate rs10 vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire load estimate
 Cw_gate gate vss 20f

@@ -108,8 +108,8 @@ XMc3 a ph2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XMc4 b ph2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair in its own well
-XMp1 d1 g1 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; long for 1/f and offset, weak inversion at 1 uA
-XMp2 d2 g2 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1 d1 g1 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large for 1/f and offset, weak inversion at 1 uA
+XMp2 d2 g2 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire load estimate
 Cw_a a vss 20f

@@ -5,8 +5,8 @@
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, copy of the vbp diode
 
 * folding sinks
-XMs1 d1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, same W/L as the vbn diode, long for offset
-XMs2 d2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs1 d1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA, the vbn diode's W/L, large for offset
+XMs2 d2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output chopper, NMOS side
 * Both halves conduct through the non-overlap gap, driven by the other phase's complement.
@@ -21,8 +21,8 @@ XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58
 XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS mirror
-XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak, so x sits near the output level and the chopper moves little charge
-XMm2 p2 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak, so x sits near the output level and the chopper moves little charge
+XMm2 p2 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output chopper, PMOS side
 XMcp1 p1 ph2 c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
