@@ -15,22 +15,22 @@ XMin2a o1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=2
 XMin2b o1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror load
-XMl1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMl2 o1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMl1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; large, since its mismatch set most of the buffer offset
+XMl2 o1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output stage
-XMo01 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 12 mirror copies, matches the mirror VGS at 36 uA
-XMo02 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo03 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo04 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo05 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo06 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo07 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo08 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo09 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo10 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo11 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMo12 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMo01 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 12 mirror copies, matches the mirror VGS at 36 uA
+XMo02 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo03 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo04 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo05 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo06 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo07 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo08 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo09 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo10 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo11 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMo12 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMp01 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 20 bias diode copies, 40 uA
 XMp02 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp03 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -17,8 +17,8 @@ XMcn3 d1 ph1b n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 XMcn4 d2 ph1b n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes
-XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; long, so n1 and n2 stay within a millivolt
-XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large, since the chopper shorts n1 to n2 in each gap and their VT mismatch then unbalances the legs
+XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS mirror
 XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak, so x sits near the output level and the chopper moves little charge
@@ -31,8 +31,8 @@ XMcp3 p1 ph1 c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 XMcp4 p2 ph1 c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascodes
-XMpc1 x vbpc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpc2 out vbpc c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpc1 x vbpc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpc2 out vbpc c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * compensation, to vdd so the pass gate follows the supply
 XCc out vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50  ; 5 pF, the filter capacitor adds to it below the filter pole

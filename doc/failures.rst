@@ -42,3 +42,37 @@ Start-up stop time rounded
 The start-up deck passed its stop time through a control-language variable, which keeps six
 digits, so the transient ended short of the printed stop time and the post-processing rejected
 the run. The stop time is now the ramp plus 1.3 ms, exact in six digits.
+
+Spikes at VREF from the output chopper's gap
+--------------------------------------------
+With break-before-make switches at the cascode sources, the folding nodes floated through each
+33 ns non-overlap gap while the sinks pulled 1 uA out of them, and the charge came back as
+1 mV spikes at VREF on every clock edge (ripple 0.09 % at tt with no mismatch). The output
+chopper now makes before it breaks: each half is driven by the other phase's complement, so
+both conduct through the gap. The ripple fell to 0.014 %.
+
+Chopped offset from unequal leg levels
+--------------------------------------
+Once the output chopper overlapped, the chopped VREF sat 0.9 mV below the mean of the static
+phases at tt with no mismatch. The cause was the 0.7 V between the mirror's diode node x and
+the output, which left the two cascode sources at different levels, so every swap moved
+charge between the legs. Small switches or ideal phases did not remove it, and 1 pF on the
+folding nodes made it worse. A weak mirror (W=2 L=16), a lower vbpc and L=4 cascodes bring x
+within 0.3 V of the output, and the systematic figure fell to -0.37 mV.
+
+Supply rejection at slow_cold
+-----------------------------
+At slow_cold the 2.4 V range rejected the supply by only 41 dB at 1 kHz. The pass device's
+output conductance (W=10 L=2) let the core current follow the supply, and the loop has little
+gain left at 1 kHz. The pass device and its copies are now L=6 (same W/L), which gives 52 dB in
+the 2.4 V range at slow_cold and at least 53 dB elsewhere.
+
+Chopped offset under mismatch
+-----------------------------
+Over 16 mismatch samples at tt the chopped offset spreads with a sigma of 0.8 to 0.9 mV, which
+misses the 1 mV 3-sigma row. Doubling every matched device's area halved the unchopped offset
+(sigma 76 to 39 mV at VREF) and brought the ripple row in, but left the chopped spread where it
+was, and the spread does not follow the unchopped offset from sample to sample. For one sample
+(seed 9, -1.84 mV) ideal input switches gave -1.54 mV, ideal output switches -2.11 mV and ideal
+phases -3.64 mV, so neither charge injection nor the phase generator explains it. The cause is
+still open, and the rows stay pending.
