@@ -69,10 +69,22 @@ the 2.4 V range at slow_cold and at least 53 dB elsewhere.
 
 Chopped offset under mismatch
 -----------------------------
-Over 16 mismatch samples at tt the chopped offset spreads with a sigma of 0.8 to 0.9 mV, which
-misses the 1 mV 3-sigma row. Doubling every matched device's area halved the unchopped offset
+Over 16 mismatch samples at tt the chopped offset first spread with a sigma of 0.86 mV, which
+missed the 1 mV 3-sigma row. Doubling every matched device's area halved the unchopped offset
 (sigma 76 to 39 mV at VREF) and brought the ripple row in, but left the chopped spread where it
-was, and the spread does not follow the unchopped offset from sample to sample. For one sample
-(seed 9, -1.84 mV) ideal input switches gave -1.54 mV, ideal output switches -2.11 mV and ideal
-phases -3.64 mV, so neither charge injection nor the phase generator explains it. The cause is
-still open, and the rows stay pending.
+was, and the spread did not follow the unchopped offset from sample to sample. For one sample
+(seed 9, -1.84 mV) ideal input switches gave -1.54 mV, ideal output switches -2.11 mV, ideal
+phases -3.64 mV and ideal bias lines -1.86 mV, while the figure scaled with the clock (-0.90 mV
+at 100 kHz, -3.83 mV at 400 kHz). The static operating points showed 3.9 mV between the two
+NMOS cascode sources of that sample. The output chopper shorts those nodes through each gap, so
+the cascodes' VT mismatch unbalances the legs there. NMOS and PMOS cascodes of W=16 L=16 cut
+the sample to -1.11 mV and the sigma to 0.41 mV. The mean (-0.49 mV) and the rest of the spread
+still miss, and the rows stay pending.
+
+Buffer offset beyond the trim's reach
+-------------------------------------
+One mismatch sample read 1.180 V at code 16, beyond the trim's reach, and missed the trimmed
+error row at 1.13 %. Its buffer offset was -16 mV, set almost entirely by the W=3 L=1 NMOS
+mirror (a larger input pair left it unchanged, a W=12 L=4 mirror gave -4 mV). The mirror and
+the twelve output devices that copy it are now W=12 L=4, and the worst trimmed error over
+144 runs is 0.83 %.

@@ -80,4 +80,14 @@ that netlist. .ci/run installs the Python packages, runs `make test` and prints 
 
 ## Status
 
-STATUS_TABLE
+| item | status |
+|---|---|
+| all eight leaves and the top level as transistors | first cut, works at every corner |
+| function_typical and every other transistor row | benched in CI, figures above |
+| rows missed on the schematic | listed in signoff/pending with their figures |
+| planted circuit fault (trim bits reversed, caught by trim_step) | in CI |
+| second circuit fault, layout fault | not planted yet |
+| hulref_core layout and extraction | not drawn yet, every row runs on the schematic |
+| real-number model and its bench | not built yet, both model rows pending |
+| datasheet | not written yet |
+| block crossings outside CI (ss cold 3.0 V, ff hot 3.0 V, passives opposite) | not run yet |
