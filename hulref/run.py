@@ -1,11 +1,8 @@
-"""Runner for the command benches: compose the deck, run ngspice, post-process."""
+"""Deck composition, ngspice runs and post-processing shared by the benches."""
 
-import argparse
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -263,58 +260,7 @@ POSTS = {
 }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RunError(f"environment variable {name} is not set")
-    return value
-
-
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
     return f"{name} = {value:.9g}"
-
-
-def run(deck, post, top=TOP_LEVEL):
-    if post not in POSTS:
-        raise RunError(f"unknown post-processing '{post}', expected one of {', '.join(POSTS)}")
-    data_name, function = POSTS[post]
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    if not folder.is_dir():
-        raise RunError(f"run folder {folder} does not exist")
-
-    (folder / RUN_DECK).write_text(compose(deck, header, netlist, top))
-    write_spiceinit(folder)
-
-    # Remove an old data file so that a run which writes none cannot pass
-    data_path = folder / data_name
-    if data_path.exists():
-        data_path.unlink()
-
-    lines = run_ngspice(folder)
-    figures = parse_figures(lines)
-    data = read_data(data_path)
-    return function(figures, data)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hulref.run")
-    parser.add_argument("deck")
-    parser.add_argument("post", choices=sorted(POSTS))
-    parser.add_argument("--top", default=str(TOP_LEVEL), help="top-level netlist to include")
-    args = parser.parse_args(argv)
-    try:
-        results = run(args.deck, args.post, args.top)
-    except RunError as error:
-        print(f"hulref.run: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(format_figure(name, value))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

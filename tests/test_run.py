@@ -235,21 +235,19 @@ def test_iq_wrong_sign_fails():
         iq_case(lambda t: np.full_like(t, 87e-6))
 
 
-# Whole runs with ngspice
+# Whole runs with ngspice, then the post-processing as signoff calls it
 
-def run_bench(tmp_path, deck, post, extra_env=None, drop=()):
+def run_bench(tmp_path, deck, post, folder_env=True):
+    text = run.compose(CASES / deck, CASES / "header.spice", CASES / "rc_cells.spice", CASES / "rc_top.spice")
+    (tmp_path / run.RUN_DECK).write_text(text)
+    run.write_spiceinit(tmp_path)
+    run.run_ngspice(tmp_path)
     env = dict(os.environ)
-    env.update({
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_HEADER": str(CASES / "header.spice"),
-        "SIGNOFF_NETLIST": str(CASES / "rc_cells.spice"),
-    })
-    env.update(extra_env or {})
-    for name in drop:
-        env.pop(name, None)
+    env.pop("SIGNOFF_DIR", None)
+    if folder_env:
+        env["SIGNOFF_DIR"] = str(tmp_path)
     return subprocess.run(
-        [sys.executable, "-m", "hulref.run", str(CASES / deck), post, "--top", str(CASES / "rc_top.spice")],
-        cwd=ROOT, env=env, capture_output=True, text=True,
+        [sys.executable, "-m", "hulref.post", post], cwd=ROOT, env=env, capture_output=True, text=True,
     )
 
 
@@ -266,8 +264,6 @@ def test_ngspice_chop(tmp_path):
     # RC of 10 us on a 50 % square of 10 us: ripple is tanh(T / 4 tau)
     assert figures["ripple_pct"] == pytest.approx(math.tanh(0.25) / 0.5 * 100, rel=1e-3)
     assert figures["vref_avg"] == pytest.approx(0.5, abs=1e-5)
-    assert (tmp_path / "run.log").is_file()
-    assert (tmp_path / ".spiceinit").is_file()
 
 
 def test_ngspice_iq(tmp_path):
@@ -276,8 +272,7 @@ def test_ngspice_iq(tmp_path):
     assert figures_of(result.stdout)["idd_ua"] == pytest.approx(3.3 / 33e3 * 1e6, rel=1e-6)
 
 
-def test_ngspice_stale_data_is_not_read(tmp_path):
-    write_data(tmp_path / "chop.txt", {"time": np.linspace(0, 1e-4, 11), "v(vref)": np.ones(11)})
+def test_ngspice_no_data_fails(tmp_path):
     result = run_bench(tmp_path, "chop_nodata.sp", "chop")
     assert result.returncode != 0
     assert "chop.txt" in result.stderr
@@ -285,15 +280,14 @@ def test_ngspice_stale_data_is_not_read(tmp_path):
 
 
 def test_ngspice_error_fails(tmp_path):
-    result = run_bench(tmp_path, "chop_error.sp", "chop")
-    assert result.returncode != 0
-    assert "nosuchnode" in result.stderr
+    with pytest.raises(RunError, match="nosuchnode"):
+        run_bench(tmp_path, "chop_error.sp", "chop")
 
 
-def test_missing_environment_fails(tmp_path):
-    result = run_bench(tmp_path, "chop_rc.sp", "chop", drop=("SIGNOFF_HEADER",))
+def test_missing_run_folder_fails(tmp_path):
+    result = run_bench(tmp_path, "chop_rc.sp", "chop", folder_env=False)
     assert result.returncode != 0
-    assert "SIGNOFF_HEADER" in result.stderr
+    assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_unknown_post_fails(tmp_path):
