@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing up the first circuit, with its cause and the fix.
-All were found in ngspice at tt unless a corner is named.
+Every figure here comes from the schematic in ngspice, at tt unless a corner is named, either
+from ``signoff sim`` of the bench concerned or from a copy of that bench's run folder with the
+one change that the entry names. The ideal switches, phases and bias capacitors below were
+such diagnostic copies and are not part of any bench.
 
 Input chopper wired with gate and drain swapped
 -----------------------------------------------

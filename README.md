@@ -50,8 +50,10 @@ trim_hi|               |trim_lo
 | range_sel | input | vdd, static | low selects 1.2 V, high selects 2.4 V |
 | vref | output | 1.2 or 2.4 V | buffered reference, up to 100 pF, no DC load |
 
-The phases follow the level of clk, so a clk duty error D - 0.5 moves the chopped VREF by about
-(2D - 1) times the unchopped offset at VREF. The duty limit keeps that below the offset budget.
+The phases follow the level of clk, so a clk duty D moves the chopped VREF by about (2D - 1)
+times the unchopped offset at VREF. At the ends of the stated range that is 1 % of it: 0.1 mV
+for a sample with 10.6 mV of unchopped offset (chopduty bench), and about 1.1 mV at the
+3-sigma unchopped offset of 110 mV, which is more than the offset row allows.
 
 ## Trim
 
@@ -104,9 +106,9 @@ The core loop crosses at 4.0 kHz (slow_cold) to 5.8 kHz (fast_hot), and the buff
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in that CI run, with eight
-single-threaded ngspice runs at a time. The whole of .ci/run took 37 minutes of wall time on
-8 cores, against a target of 30.
+The minutes below are the summed run times of each bench in one of those CI runs, with eight
+single-threaded ngspice runs at a time. Two runs of the whole of .ci/run on clean clones took 37
+and 29 minutes of wall time on 8 cores, against a target of 30, and gave the same figures.
 
 | bench | runs | CPU minutes |
 |---|---|---|
