@@ -1,19 +1,16 @@
-"""Deck composition, ngspice runs and post-processing shared by the benches."""
+"""Deck composition and post-processing shared by the benches."""
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from hulref import measure
-from hulref.ngspice import SETTINGS, is_error_line
 
 REPO = Path(__file__).resolve().parents[1]
 TOP_LEVEL = REPO / "cells" / "hulref.spice"
 
-RUN_DECK = "run.sp"
 RUN_LOG = "run.log"
 
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -89,31 +86,6 @@ def _read(path, what):
         return Path(path).read_text()
     except OSError as error:
         raise RunError(f"cannot read {what} {path}: {error}") from error
-
-
-def write_spiceinit(folder):
-    Path(folder, ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
-
-
-def run_ngspice(folder, deck=RUN_DECK, log=RUN_LOG):
-    """Run ngspice in batch mode in folder and return the lines of its log."""
-    folder = Path(folder)
-    log_path = folder / log
-    with open(log_path, "w") as log_file:
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", deck], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
-                stdin=subprocess.DEVNULL,
-            )
-        except OSError as error:
-            raise RunError(f"cannot start ngspice: {error}") from error
-    lines = log_path.read_text(errors="replace").splitlines()
-    errors = [line.strip() for line in lines if is_error_line(line)]
-    if errors:
-        raise RunError(f"ngspice reported errors (see {log_path}): " + " | ".join(errors[:5]))
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with status {result.returncode} (see {log_path})")
-    return lines
 
 
 # Parsing

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from hulref import run
+from hulref.ngspice import SETTINGS, is_error_line
 from hulref.run import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +40,26 @@ def grid(stop, points_per_period=400):
     edges = edges[edges <= stop * (1 + 1e-12)]
     times = np.concatenate((base, edges, edges[1:] - EDGE))
     return np.sort(times)
+
+
+def write_spiceinit(folder):
+    Path(folder, ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+
+
+def run_ngspice(folder):
+    """Run run.sp in folder as signoff runs a deck, failing on any ngspice error."""
+    log_path = Path(folder) / run.RUN_LOG
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(
+            ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+        )
+    lines = log_path.read_text(errors="replace").splitlines()
+    errors = [line.strip() for line in lines if is_error_line(line)]
+    if errors:
+        raise RunError(f"ngspice reported errors (see {log_path}): " + " | ".join(errors[:5]))
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with status {result.returncode} (see {log_path})")
 
 
 # Composition
@@ -75,7 +96,7 @@ def test_compose_missing_inputs(tmp_path):
 
 
 def test_spiceinit(tmp_path):
-    run.write_spiceinit(tmp_path)
+    write_spiceinit(tmp_path)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines == [
         "set ngbehavior=hsa", "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -239,9 +260,9 @@ def test_iq_wrong_sign_fails():
 
 def run_bench(tmp_path, deck, post, folder_env=True):
     text = run.compose(CASES / deck, CASES / "header.spice", CASES / "rc_cells.spice", CASES / "rc_top.spice")
-    (tmp_path / run.RUN_DECK).write_text(text)
-    run.write_spiceinit(tmp_path)
-    run.run_ngspice(tmp_path)
+    (tmp_path / "run.sp").write_text(text)
+    write_spiceinit(tmp_path)
+    run_ngspice(tmp_path)
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
     if folder_env:
