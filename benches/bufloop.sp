@@ -19,7 +19,7 @@ xtrim vdd 0 trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 vtrim hulref_trim
 xota vdd 0 tail d1 d2 ph1 ph1b ph2 ph2b gate vbp vbpc vbn vbnc hulref_ota
 xbias vdd 0 gate top vbp vbpc vbn vbnc sense hulref_bias
 xstart vdd 0 sense gate vbn hulref_startup
-xbuf vdd 0 vtrim inn vref vbp vbn range_sel hulref_buffer
+xbuf vdd 0 vtrim inn vref vbp range_sel hulref_buffer
 xrange vdd 0 vref fb range_sel hulref_range
 Cload vref 0 100p
 Btk tk 0 V=temper+273.15

@@ -7,7 +7,7 @@ xtrim vdd vss trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 vtrim hulref_trim
 xota vdd vss tail d1 d2 ph1 ph1b ph2 ph2b gate vbp vbpc vbn vbnc hulref_ota
 xbias vdd vss gate top vbp vbpc vbn vbnc sense hulref_bias
 xstart vdd vss sense gate vbn hulref_startup
-xbuf vdd vss vtrim fb vref vbp vbn range_sel hulref_buffer
+xbuf vdd vss vtrim fb vref vbp range_sel hulref_buffer
 xrange vdd vss vref fb range_sel hulref_range
 
 .ends hulref

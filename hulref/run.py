@@ -19,6 +19,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # Printed twice (echo and print) a figure may differ in the last digits
 DUPLICATE_TOLERANCE = 1e-5
 
+# The last two chop windows must agree within this share of VREF
+CHOP_SETTLE_PPM = 8.0
+
 STARTUP_FINAL_PERIODS = 10
 STARTUP_TOLERANCE = 0.001
 STARTUP_FINAL_WINDOW = 0.05
@@ -174,17 +177,33 @@ def _measured(function, *args, **kwargs):
 # Post-processing
 
 def post_chop(figures, data):
-    period, start, high, low = need(figures, "chop_period", "chop_start", "static_high", "static_low")
+    period, periods, stop, high, low = need(
+        figures, "chop_period", "chop_periods", "chop_stop", "static_high", "static_low"
+    )
     time, vref = column(data, "time"), column(data, "v(vref)")
-    average = _measured(measure.chopped_average, time, vref, period, start)
-    ripple = _measured(measure.ripple_pp, time, vref, period, start)
+    if time[-1] < stop * (1 - 1e-9):
+        raise RunError(f"the transient stopped at {time[-1]} s, before {stop} s")
+
+    # figure from the last window, settling judged against the one before
+    span = periods * period
+    last_start = time[-1] - span
+    average = _measured(measure.chopped_average, time, vref, period, last_start, periods=periods)
+    previous = _measured(measure.chopped_average, time, vref, period, last_start - span, periods=periods)
+    ripple = _measured(measure.ripple_pp, time, vref, period, last_start, periods=periods)
     if average <= 0:
         raise RunError(f"chopped VREF average is {average} V")
+    settle_ppm = (average - previous) / average * 1e6
+    if abs(settle_ppm) > CHOP_SETTLE_PPM:
+        raise RunError(
+            f"VREF still moving: the last two windows of {periods:g} periods differ by "
+            f"{settle_ppm:.3g} ppm, more than {CHOP_SETTLE_PPM:g} ppm"
+        )
     return [
         ("offset_mv", (average - (high + low) / 2) * 1e3),
         ("offset_unchopped_mv", (high - low) / 2 * 1e3),
         ("ripple_pct", ripple / average * 100),
         ("vref_avg", average),
+        ("settle_ppm", settle_ppm),
     ]
 
 

@@ -28,7 +28,9 @@ TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 SUPPLIES = (3.0, 3.3, 3.6)
 TC_SUPPLY = 3.3
-TEMP_START, TEMP_STOP, TEMP_STEP = -40, 85, 5
+# 10 C steps, with the hot end of the range as a point of its own
+TEMP_START, TEMP_STOP, TEMP_STEP = -40, 80, 10
+TEMP_HOT = 85.0
 NOMINAL_1V2 = 1.2
 
 # The core is running when the resistor from b to e2 carries at least half
@@ -96,20 +98,25 @@ class TrimBench:
 
     def static_sweep(self, vdd, code, range_sel):
         """Mean VREF of the two static clock phases over temperature."""
-        expected = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)
+        grid = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)
         phases = []
         for clock_high in (True, False):
+            where = f"at {vdd:g} V, clk {'high' if clock_high else 'low'}"
             self.set_pins(vdd, clock_high, code, range_sel)
             self.session.command(f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}")
             temps = self.vector(TEMP_SCALE)
-            if temps.shape != expected.shape or not np.allclose(temps, expected):
-                raise BenchError(f"temperature sweep returned {len(temps)} points, expected {len(expected)}")
-            self.check_core(temps, f"at {vdd:g} V, clk {'high' if clock_high else 'low'}")
+            if temps.shape != grid.shape or not np.allclose(temps, grid):
+                raise BenchError(f"temperature sweep returned {len(temps)} points, expected {len(grid)}")
+            self.check_core(temps, where)
             values = self.vector(VREF_NODE)
-            if values.shape != expected.shape:
-                raise BenchError(f"{VREF_NODE} has {len(values)} points, expected {len(expected)}")
-            phases.append(values)
-        return expected, (phases[0] + phases[1]) / 2
+            if values.shape != grid.shape:
+                raise BenchError(f"{VREF_NODE} has {len(values)} points, expected {len(grid)}")
+
+            self.session.command(f"option temp={TEMP_HOT:g}")
+            self.session.command("op")
+            self.check_core(TEMP_HOT, where)
+            phases.append(np.append(values, self.vector(VREF_NODE)[0]))
+        return np.append(grid, TEMP_HOT), (phases[0] + phases[1]) / 2
 
     def run(self, range_sel):
         vref16 = self.static_op(TRIM_VDD, trim.CENTRE_CODE, 0)

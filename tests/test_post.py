@@ -13,14 +13,14 @@ PERIOD = 5e-6
 
 
 def write_chop_run(folder, level=1.2005, high=1.2015, low=1.1985):
-    t = np.linspace(0, 100e-6, 20001)
+    t = np.linspace(0, 200e-6, 40001)
     square = np.where((t % PERIOD) < PERIOD / 2, 1.0, -1.0)
     rows = "\n".join(f"{a:.10e} {b:.10e}" for a, b in zip(t, level + 0.001 * square))
     (folder / "chop.txt").write_text(" time v(vref)\n" + rows + "\n")
     (folder / "run.log").write_text(
         "Circuit: hulref chop\n"
         f"static_high = {high:.10e}\nstatic_low = {low:.10e}\n"
-        f"chop_period = {PERIOD:.10e}\nchop_start = 5.0000000000e-05\n"
+        f"chop_period = {PERIOD:.10e}\nchop_periods = 5\nchop_stop = 2.0000000000e-04\n"
     )
 
 

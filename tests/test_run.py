@@ -152,11 +152,15 @@ def test_column_lookup():
 
 # Chop
 
-def chop_case(level, ripple, high, low):
+def chop_figures(high, low, stop=200e-6, periods=5):
+    return {"chop_period": PERIOD, "chop_periods": periods, "chop_stop": stop,
+            "static_high": high, "static_low": low}
+
+
+def chop_case(level, ripple, high, low, drift=0.0):
     t = grid(200e-6)
-    data = {"time": t, "v(vref)": level + ripple / 2 * square(t)}
-    figures = {"chop_period": PERIOD, "chop_start": 50e-6, "static_high": high, "static_low": low}
-    return dict(run.post_chop(figures, data))
+    data = {"time": t, "v(vref)": level + drift * (t - t[-1]) + ripple / 2 * square(t)}
+    return dict(run.post_chop(chop_figures(high, low), data))
 
 
 def test_chop_known_answer():
@@ -165,6 +169,7 @@ def test_chop_known_answer():
     assert results["offset_unchopped_mv"] == pytest.approx(1.5, rel=1e-9)
     assert results["ripple_pct"] == pytest.approx(0.002 / 1.2005 * 100, rel=1e-6)
     assert results["vref_avg"] == pytest.approx(1.2005, abs=1e-7)
+    assert results["settle_ppm"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_chop_signs():
@@ -173,19 +178,41 @@ def test_chop_signs():
     assert results["offset_unchopped_mv"] == pytest.approx(-1.5, rel=1e-9)
 
 
+def test_chop_figure_from_last_window():
+    # A ramp of 0.1 V/s: the last 50 us average sits 2.5 uV below the end value
+    results = chop_case(1.2, 0.0, 1.2, 1.2, drift=0.1)
+    assert results["vref_avg"] == pytest.approx(1.2 - 2.5e-6, abs=2e-8)
+    assert results["settle_ppm"] == pytest.approx(5e-6 / 1.2 * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("drift", [0.25, -0.25])
+def test_chop_unsettled_fails(drift):
+    # 12.5 uV between the windows is about 10 ppm of 1.2 V
+    with pytest.raises(RunError, match="still moving"):
+        chop_case(1.2, 0.0, 1.2, 1.2, drift=drift)
+
+
 def test_chop_missing_figure():
     t = grid(50e-6)
     data = {"time": t, "v(vref)": np.full_like(t, 1.2)}
+    figures = chop_figures(1.2, 1.2, stop=50e-6)
+    del figures["static_low"]
     with pytest.raises(RunError, match="static_low"):
-        run.post_chop({"chop_period": PERIOD, "chop_start": 0.0, "static_high": 1.2}, data)
+        run.post_chop(figures, data)
+
+
+def test_chop_stopped_early():
+    t = grid(150e-6)
+    data = {"time": t, "v(vref)": np.full_like(t, 1.2)}
+    with pytest.raises(RunError, match="stopped"):
+        run.post_chop(chop_figures(1.2, 1.2), data)
 
 
 def test_chop_window_too_short():
     t = grid(50e-6)
     data = {"time": t, "v(vref)": np.full_like(t, 1.2)}
-    figures = {"chop_period": PERIOD, "chop_start": 45e-6, "static_high": 1.2, "static_low": 1.2}
     with pytest.raises(RunError):
-        run.post_chop(figures, data)
+        run.post_chop(chop_figures(1.2, 1.2, stop=50e-6, periods=3), data)
 
 
 # Startup
@@ -343,7 +370,7 @@ def run_trim_bench(tmp_path, header, range_sel):
 
 
 def expected_trim(code, range_sel, ptat16=0.4264):
-    temps = np.arange(-40, 86, 5)
+    temps = np.append(np.arange(-40, 81, 10), 85)
     every = [standin_vref(code, t, vdd, range_sel, ptat16) for vdd in (3.0, 3.3, 3.6) for t in temps]
     nominal = 1.2 * (1 + range_sel)
     at_tc = np.array([standin_vref(code, t, 3.3, range_sel, ptat16) for t in temps])

@@ -8,9 +8,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata chop.txt v(nosuchnode)
 let chop_period = 10u
-let chop_start = 10u
+let chop_periods = 2
+let chop_stop = 50u
 let static_high = 1
 let static_low = 0
-print chop_period chop_start static_high static_low
+print chop_period chop_periods chop_stop static_high static_low
 .endc
 .end

@@ -8,11 +8,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata chop.txt v(vref)
 let chop_period = 10u
-let chop_start = 100u
+let chop_periods = 5
+let chop_stop = 200u
 let static_high = 1
 let static_low = 0
 print chop_period
-print chop_start
+print chop_periods
+print chop_stop
 echo "static_high = $&static_high"
 echo "static_low = $&static_low"
 .endc
