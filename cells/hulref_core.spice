@@ -111,11 +111,4 @@ XMc4 b ph2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XMp1 d1 g1 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large for 1/f and offset, weak inversion at 1 uA
 XMp2 d2 g2 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire load estimate
-Cw_a a vss 20f
-Cw_b b vss 20f
-Cw_top top vss 30f
-Cw_g1 g1 vss 5f
-Cw_g2 g2 vss 5f
-
 .ends hulref_core
