@@ -1,9 +1,12 @@
 # hulref: chopper-stabilised bandgap reference on SKY130
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff trim-cell crossings clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings clean
 
 # whole circuit at tt: chopped VREF at code 16, the trim routine's code and VREF after trim
 demo:
@@ -15,8 +18,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# core layout, written to build/layout
+layout:
+	$(MAGIC) layout/hulref_core.tcl </dev/null
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_core.gds doc/hulref_core_layout.png
 
 # regenerate the trim string netlist
 trim-cell:

@@ -24,17 +24,20 @@ set num_threads=1
 * clk high
 alter vclk dc = $&vdd_set
 op
-let vtrim_high = v(xdut.vtrim)
-let core_high = v(xdut.xcore.b) - v(xdut.xcore.e2)
 let floor = 0.5*0.058*v(tk)/300.15
+let core_ok = v(xdut.xcore.b) - v(xdut.xcore.e2) > floor
+set vtrim_high = $&v(xdut.vtrim)
+set core_ok_high = $&core_ok
 
-* clk low
+* clk low, vectors of the first operating point are out of scope from here
 alter vclk dc = 0
 op
+let floor = 0.5*0.058*v(tk)/300.15
+let core_ok = v(xdut.xcore.b) - v(xdut.xcore.e2) > floor
+let vtrim_high = $vtrim_high
 let vtrim_low = v(xdut.vtrim)
-let core_low = v(xdut.xcore.b) - v(xdut.xcore.e2)
 
-if core_high > floor & core_low > floor
+if core_ok & $core_ok_high
   let vtrim_error_pct = 100*((vtrim_high + vtrim_low)/2/1.2 - 1)
   print vtrim_high vtrim_low vtrim_error_pct
 else

@@ -302,3 +302,4 @@ foreach name {vss top trim_hi trim_lo tail d1 d2 ph1 ph2} index {1 2 3 4 5 6 7 8
 select top cell
 file mkdir build/layout
 gds write build/layout/hulref_core.gds
+quit -noprompt
