@@ -66,7 +66,6 @@ proc place {device name x y args} {
 # Two-layer channel: met1 stubs from each pin to its net's met2 track.
 # A pin is {x y net}. Track k lies at ybase + k * step. Returns net -> track y.
 proc route {pins ybase step} {
-    global track_pitch
     set span [dict create]
     foreach pin $pins {
         lassign $pin x y net
@@ -190,7 +189,6 @@ for {set p 0} {$p < [llength $row]} {incr p} {
         lappend top_pins [list $x $pad $net_top]
     }
 }
-set res_x1 [expr {$res_x0 + ([llength $row] - 1) * $res_pitch}]
 
 # The long fine part R2f reaches into both channels; the tracks pass over it.
 set channel_start [expr {[res_half $unit_l] + 0.6}]
@@ -221,7 +219,7 @@ set pair_sides {{tail d1} {d2 tail} {tail d2} {d1 tail}}
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$pair_x0 + $k * $pair_step}]
     place sky130_fd_pr__pfet_g5v0d10v5 pair$k $x $pair_y w $pair_w l $pair_l nf 1 guard 1
-    lappend device_pins [list $x [expr {$pair_y + $pair_w / 2.0 + 0.32}] [lindex $pair_gates $k]]
+    lappend device_pins [list $x [expr {$pair_y + $pair_w / 2.0 + 0.32}] [lindex $pair_gates $k]]  ;# top gate contact
     foreach net [lindex $pair_sides $k] side {-1 1} {
         via1 [expr {$x + $side * $strip}] [set ${net}_y]
     }
@@ -238,6 +236,7 @@ pin_label d2 met2 [expr {$pair_x0 + 2 * $pair_step + $strip - 0.6}] $d2_y
 
 # input switches
 set switch_y [expr {$device_top - $switch_w / 2.0 - 1.5}]
+# The switches sit to the right of the a, b and e2 drops from the resistor channel.
 set switch_x0 [expr {$pair_x3 + $pair_l / 2.0 + 26.0}]
 set switch_nets {{a ph1 g2} {b ph1 g1} {a ph2 g1} {b ph2 g2}}
 set jog_in [expr {$switch_l / 2.0 + 0.03}]
@@ -251,7 +250,7 @@ for {set k 0} {$k < 4} {incr k} {
             [expr {$x + $side * ($jog_pin + 0.16)}] [expr {$switch_y + $switch_w / 2.0}]
         lappend device_pins [list [expr {$x + $side * $jog_pin}] $switch_y $net]
     }
-    lappend device_pins [list $x [expr {$switch_y + $switch_w / 2.0 + 0.275}] $gate]
+    lappend device_pins [list $x [expr {$switch_y + $switch_w / 2.0 + 0.275}] $gate]  ;# top gate contact
 }
 
 # PNP array: Q1 in the middle, Q2 around it, dummies outside
