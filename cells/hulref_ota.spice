@@ -1,5 +1,5 @@
 * hulref_ota: chopped folded-cascode amplifier with its ripple filter
-.subckt hulref_ota vdd vss tail d1 d2 ph1 ph1b ph2 ph2b gate vbp vbpc vbn vbnc
+.subckt hulref_ota vdd vss tail d1 d2 sw swb gate vbp vbpc vbn vbnc
 
 * tail source
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, copy of the vbp diode
@@ -9,12 +9,11 @@ XMs1 d1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.5
 XMs2 d2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output chopper, NMOS side
-* Both halves conduct through the non-overlap gap, driven by the other phase's complement.
-* A break here would leave the folding nodes floating while the sinks and mirror discharge them.
-XMcn1 d1 ph2b n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcn2 d2 ph2b n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcn3 d1 ph1b n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcn4 d2 ph1b n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sw and swb cross halfway through the input chopper's gap, so the cascode sources are never shorted for long.
+XMcn1 d1 sw n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn2 d2 sw n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn3 d1 swb n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn4 d2 swb n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes
 XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large, since the chopper shorts n1 to n2 in each gap and their VT mismatch then unbalances the legs
@@ -25,10 +24,10 @@ XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 
 XMm2 p2 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output chopper, PMOS side
-XMcp1 p1 ph2 c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcp2 p2 ph2 c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcp3 p1 ph1 c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcp4 p2 ph1 c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp1 p1 swb c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp2 p2 swb c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp3 p1 sw c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp4 p2 sw c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascodes
 XMpc1 x vbpc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58

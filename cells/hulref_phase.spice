@@ -1,5 +1,5 @@
-* hulref_phase: two-phase non-overlapping clock for the choppers
-.subckt hulref_phase vdd vss clk ph1 ph1b ph2 ph2b
+* hulref_phase: non-overlapping phases for the input chopper, crossing drive for the output chopper
+.subckt hulref_phase vdd vss clk ph1 ph2 sw swb
 
 * Schmitt trigger input
 XMsn1 sn clk vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long to keep the crowbar current low on slow edges
@@ -73,10 +73,49 @@ XMe2p3 e2c e2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=
 XMe2n4 f2 e2c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMe2p4 f2 e2c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output chopper delay
+* Half the e1a stage's pull-down into about the e1b stage's gate load, so k1 and k2 fall near the middle of the gap.
+XMk1n k1 ph1b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMk1p k1 ph1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk1c vss k1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMk2n k2 ph2b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMk2p k2 ph2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk2c vss k2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output chopper set and reset
+XMsr1 sr1 b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsr2 set k2 sr1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsr3 set b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsr4 set k2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrr1 rr1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrr2 reset k1 rr1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrr3 reset a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrr4 reset k1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output chopper latch
+XMlq1 lq1 reset vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlq2 q qb lq1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlq3 q reset vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlq4 q qb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlb1 lb1 set vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlb2 qb q lb1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlb3 qb set vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlb4 qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output chopper split
+XMt3n q vdd t3 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pass gate against the inverter so sw and swb cross together
+XMt3p q vss t3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi3n u3 q vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi3p u3 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdsn sw u3 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdsp sw u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdsbn swb t3 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdsbp swb t3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire load estimate
 Cw_ph1 ph1 vss 5f
-Cw_ph1b ph1b vss 5f
 Cw_ph2 ph2 vss 5f
-Cw_ph2b ph2b vss 5f
+Cw_sw sw vss 5f
+Cw_swb swb vss 5f
 
 .ends
