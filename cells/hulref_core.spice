@@ -102,10 +102,10 @@ XR1b_28 r1b_27 r1f vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XR1f r1f a vss sky130_fd_pr__res_high_po W=1.41 L=19.9  ; centres code 16 on 1.200 V at tt
 
 * input chopper
-XMc1 a ph1 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc2 b ph1 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3 a ph2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc4 b ph2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1 a ph1 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; smallest drawable, since every edge's charge reaches a and b, whose impedances differ
+XMc2 b ph1 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 a ph2 g1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc4 b ph2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair in its own well
 XMp1 d1 g1 tail tail sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large for 1/f and offset, weak inversion at 1 uA

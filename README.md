@@ -19,7 +19,7 @@ drawn yet, so every figure below comes from the schematic.
          vdd
           |
    +------+-------+  gate   +-----------------+
-   | hulref_bias  |<--------| hulref_ota      |<-- ph1 ph1b ph2 ph2b -- hulref_phase <-- clk
+   | hulref_bias  |<--------| hulref_ota      |<-- sw swb ------------- hulref_phase <-- clk
    | pass device, |         | folded cascode, |
    | PTAT copies  |         | output chopper, |
    +--+-------+---+         | RC filter       |
