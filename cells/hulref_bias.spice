@@ -1,10 +1,14 @@
 * hulref_bias: degenerated pass device, PTAT copies and amplifier biases
 .subckt hulref_bias vdd vss gate top vbp vbpc vbn vbnc sense
 
+* The pass device and its copies each sit in their own well tied to their source, and are wide for
+* their current. At 3.0 V and 85 C this holds the gate near 1.2 V, which the amplifier's output
+* cascode needs above the degenerated sinks.
+
 * pass device, 5 uA into the core
-XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=54  ; unit of every degeneration string, 51 kohm
+XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=54  ; unit of every copy's degeneration, 51 kohm
 XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMpass top gate sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=30 L=6 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; long for output resistance, which sets the supply rejection at slow_cold
+XMpass top gate sp sp sky130_fd_pr__pfet_g5v0d10v5 W=60 L=6 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; long for output resistance, which sets the supply rejection at slow_cold
 
 * copy for vbn, 2 uA
 XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=54
@@ -12,23 +16,45 @@ XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMcn vbn gate rn5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 2/5 of the pass device, 5/2 of its resistor
-XMdn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn vbn gate rn5 rn5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 2/5 of the pass device, 5/2 of its resistor
 
-* copy for vbnc, 2 uA
-XRnc1 vdd rnc1 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRnc2 rnc1 rnc2 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRnc3 rnc2 rnc3 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRnc4 rnc3 rnc4 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRnc5 rnc4 rnc5 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMcnc vbnc gate rnc5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode puts vbnc 0.25 V above vbn for the cascodes
+* vbn diode, built as the folding sinks
+XMdn vbn vbn dn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRdn_1 dn dn_1 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdn_2 dn_1 dn_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdn_3 dn_2 dn_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdn_4 dn_3 dn_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdn_5 dn_4 dn_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdn_6 dn_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
-* PMOS biases from vbn
-XMsp vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy for the PMOS biases, 2 uA
+XRm1 vdd rm1 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRm2 rm1 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRm3 rm2 rm3 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRm4 rm3 rm4 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRm5 rm4 rm5 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XMcm vbm gate rm5 rm5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMdm vbm vbm vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; plain diode, since copies of the degenerated vbn would carry several times their current
+
+* PMOS biases
+XMsp vbp vbm vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMspc vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode puts vbpc low enough for the weak mirror
+XMspc vbpc vbm vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdpc vbpc vbpc dpc vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak diode puts vbpc low enough for the mirror below its degeneration
+XRdpc_1 vdd dpc_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; half the mirror's degeneration at twice its current
+XRdpc_2 dpc_1 dpc_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdpc_3 dpc_2 dpc_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdpc_4 dpc_3 dpc vss sky130_fd_pr__res_high_po W=1.41 L=240
+
+* vbnc diode, 2 uA from a vbp copy
+XMcnc vbnc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; undegenerated, since vbnc rises to 2.2 V at 85 C
+XMdnc vbnc vbnc dnc vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak diode puts the sink drains about 0.2 V above their degeneration
+XRdnc_1 dnc dnc_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; same string as the sinks, so the sink drains track it
+XRdnc_2 dnc_1 dnc_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdnc_3 dnc_2 dnc_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdnc_4 dnc_3 dnc_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdnc_5 dnc_4 dnc_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRdnc_6 dnc_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * sense copy for the start-up, 1 uA
 XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=54
@@ -41,7 +67,7 @@ XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XMsense sense gate rs10 vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsense sense gate rs10 rs10 sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire load estimate
 Cw_gate gate vss 20f
@@ -50,5 +76,6 @@ Cw_vbn vbn vss 10f
 Cw_vbnc vbnc vss 10f
 Cw_vbp vbp vss 10f
 Cw_vbpc vbpc vss 10f
+Cw_vbm vbm vss 10f
 
 .ends hulref_bias

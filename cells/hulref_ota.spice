@@ -5,8 +5,22 @@
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, copy of the vbp diode
 
 * folding sinks
-XMs1 d1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA, the vbn diode's W/L, large for offset
-XMs2 d2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMs1 d1 vbn s1 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 2 uA, copy of the degenerated vbn diode, wide for a low saturation voltage at 85 C
+XMs2 d2 vbn s2 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* sink degeneration, 333 kohm each
+XRs1_1 s1 s1_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; 0.66 V at 27 C takes the sinks' share of the offset at VREF from 29 to about 1.2 mV sigma
+XRs1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs1_4 s1_3 s1_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs1_5 s1_4 s1_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs1_6 s1_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_1 s2 s2_1 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_2 s2_1 s2_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_3 s2_2 s2_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_4 s2_3 s2_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_5 s2_4 s2_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRs2_6 s2_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * output chopper, NMOS side
 * Both halves conduct through the non-overlap gap, driven by the other phase's complement.
@@ -17,12 +31,30 @@ XMcn3 d1 ph1b n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 XMcn4 d2 ph1b n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes
-XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; large, since the chopper shorts n1 to n2 in each gap and their VT mismatch then unbalances the legs
-XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; large, since the chopper shorts n1 to n2 in each gap and their VT mismatch then unbalances the legs, and W/L 4 for headroom at 3.0 V and 85 C
+XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PMOS mirror
-XMm1 p1 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak, so x sits near the output level and the chopper moves little charge
-XMm2 p2 x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMm1 p1 x m1 m1 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; own well on its source, so x stays near the output level above the degeneration
+XMm2 p2 x m2 m2 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* mirror degeneration, 444 kohm each
+XRm1_1 vdd m1_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; 0.42 V at 27 C, same unit as the sinks
+XRm1_2 m1_1 m1_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_3 m1_2 m1_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_4 m1_3 m1_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_5 m1_4 m1_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_6 m1_5 m1_6 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_7 m1_6 m1_7 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm1_8 m1_7 m1 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_1 vdd m2_1 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_2 m2_1 m2_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_3 m2_2 m2_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_4 m2_3 m2_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_5 m2_4 m2_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_6 m2_5 m2_6 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_7 m2_6 m2_7 vss sky130_fd_pr__res_high_po W=1.41 L=240
+XRm2_8 m2_7 m2 vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * output chopper, PMOS side
 XMcp1 p1 ph2 c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,6 +89,10 @@ Cw_n1 n1 vss 5f
 Cw_n2 n2 vss 5f
 Cw_c1 c1 vss 5f
 Cw_c2 c2 vss 5f
+Cw_s1 s1 vss 5f
+Cw_s2 s2 vss 5f
+Cw_m1 m1 vss 5f
+Cw_m2 m2 vss 5f
 Cw_gate gate vss 10f
 
 .ends hulref_ota

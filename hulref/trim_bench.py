@@ -18,6 +18,7 @@ DECK = REPO / "benches" / "trim.sp"
 VREF_NODE = "vref"
 CORE_BASE_NODE = "xdut.xcore.b"
 CORE_EMITTER_NODE = "xdut.xcore.e2"
+START_ENABLE_NODE = "xdut.xstart.en"
 SUPPLY_SOURCE = "vdd"
 CLOCK_SOURCE = "vclk"
 RANGE_SOURCE = "vrange"
@@ -53,6 +54,7 @@ def core_threshold(temp):
 class TrimBench:
     def __init__(self, session):
         self.session = session
+        self.enable_max = -math.inf
 
     def alter(self, source, value):
         self.session.command(f"alter {source} dc={value:.6g}")
@@ -109,6 +111,7 @@ class TrimBench:
             if values.shape != expected.shape:
                 raise BenchError(f"{VREF_NODE} has {len(values)} points, expected {len(expected)}")
             phases.append(values)
+            self.enable_max = max(self.enable_max, float(np.max(self.vector(START_ENABLE_NODE))))
         return expected, (phases[0] + phases[1]) / 2
 
     def run(self, range_sel):
@@ -135,6 +138,7 @@ class TrimBench:
             ("clamped", int(clamped)),
             ("vref_code16", vref16),
             ("vref_27c", vref_27c),
+            ("en_max_v", self.enable_max),
             ("core_ok", 1),
         ]
 
