@@ -47,7 +47,7 @@ XRdpc_3 dpc_2 dpc_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdpc_4 dpc_3 dpc vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * vbnc diode, 2 uA from a vbp copy
-XMcnc vbnc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; undegenerated, since vbnc rises to 2.2 V at 85 C
+XMcnc vbnc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; undegenerated, since vbnc reaches 2.2 V at 85 C, too near a degenerated copy's source at 3.0 V
 XMdnc vbnc vbnc dnc vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; weak diode puts the sink drains about 0.2 V above their degeneration
 XRdnc_1 dnc dnc_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; same string as the sinks, so the sink drains track it
 XRdnc_2 dnc_1 dnc_2 vss sky130_fd_pr__res_high_po W=1.41 L=240

@@ -8,8 +8,8 @@ XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=
 XMs1 d1 vbn s1 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 2 uA, copy of the degenerated vbn diode, wide for a low saturation voltage at 85 C
 XMs2 d2 vbn s2 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* sink degeneration, 333 kohm each
-XRs1_1 s1 s1_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; 0.66 V at 27 C takes the sinks' share of the offset at VREF from 29 to about 1.2 mV sigma
+* sink degeneration, 334 kohm each
+XRs1_1 s1 s1_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; 0.66 V at 27 C, which leaves the sinks about 1.2 mV sigma of the offset at VREF
 XRs1_2 s1_1 s1_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRs1_3 s1_2 s1_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRs1_4 s1_3 s1_4 vss sky130_fd_pr__res_high_po W=1.41 L=240
@@ -38,7 +38,7 @@ XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=6
 XMm1 p1 x m1 m1 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; own well on its source, so x stays near the output level above the degeneration
 XMm2 p2 x m2 m2 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* mirror degeneration, 444 kohm each
+* mirror degeneration, 445 kohm each
 XRm1_1 vdd m1_1 vss sky130_fd_pr__res_high_po W=1.41 L=240  ; 0.42 V at 27 C, same unit as the sinks
 XRm1_2 m1_1 m1_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRm1_3 m1_2 m1_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
