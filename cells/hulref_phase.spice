@@ -74,7 +74,7 @@ XMe2n4 f2 e2c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145
 XMe2p4 f2 e2c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output chopper delay
-* Half the e1a stage's pull-down into about the e1b stage's gate load, so k1 and k2 fall near the middle of the gap.
+* Half the pull-down of the e1a stage into a similar gate load puts the fall of k1 and k2 near the middle of the gap.
 XMk1n k1 ph1b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMk1p k1 ph1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk1c vss k1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,6 +93,7 @@ XMrr3 reset a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145
 XMrr4 reset k1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output chopper latch
+* set needs clk high and ph2 low for half a gap, reset the same for clk low and ph1, so q only moves inside a gap.
 XMlq1 lq1 reset vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlq2 q qb lq1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlq3 q reset vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
