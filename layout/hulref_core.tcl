@@ -1,7 +1,7 @@
 # hulref_core layout from the kit's device generators
 
 # sizes
-set switch_w 1.0
+set switch_w 0.42
 set switch_l 0.5
 set pair_w 8.0      ;# half of each W=16 input device
 set pair_l 16.0
