@@ -30,7 +30,7 @@ XMcn3 d1 swb n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 XMcn4 d2 swb n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes
-XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; large, since the chopper shorts n1 to n2 in each gap and their VT mismatch then unbalances the legs, and W/L 4 for headroom at 3.0 V and 85 C
+XMnc1 x vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; W/L 4 for headroom at 3.0 V and 85 C
 XMnc2 out vbnc n2 vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PMOS mirror

@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first circuit, with its cause and the fix.
-Every figure here comes from the schematic in ngspice, at tt unless a corner is named, either
-from ``signoff sim`` of the bench concerned or from a copy of that bench's run folder with the
-one change that the entry names. The ideal switches, phases and bias capacitors below were
-such diagnostic copies and are not part of any bench.
+Each entry is a failure met while bringing up the circuit, with its cause and the fix. Every
+figure here comes from ngspice at tt unless a corner is named, either from ``signoff sim`` of
+the bench concerned or from a copy of that bench's run folder with the one change that the
+entry names. The ideal switches, phases and bias capacitors below were such diagnostic copies
+and are not part of any bench. Figures up to "Buffer offset beyond the trim's reach" come from
+the schematic with estimated wire loads; the later ones say whether the core was extracted.
 
 Input chopper wired with gate and drain swapped
 -----------------------------------------------
@@ -82,7 +83,7 @@ at 100 kHz, -3.83 mV at 400 kHz). The static operating points showed 3.9 mV betw
 NMOS cascode sources of that sample. The output chopper shorts those nodes through each gap, so
 the cascodes' VT mismatch unbalances the legs there. NMOS and PMOS cascodes of W=16 L=16 cut
 the sample to -1.11 mV and the sigma to 0.41 mV. The mean (-0.49 mV) and the rest of the spread
-still miss, and the rows stay pending.
+still missed. The cause and its fix are in "Output chopper shorting the cascode sources" below.
 
 Buffer offset beyond the trim's reach
 -------------------------------------
@@ -91,3 +92,73 @@ error row at 1.13 %. Its buffer offset was -16 mV, set almost entirely by the W=
 mirror (a larger input pair left it unchanged, a W=12 L=4 mirror gave -4 mV). The mirror and
 the twelve output devices that copy it are now W=12 L=4, and the worst trimmed error over
 144 runs is 0.83 %.
+
+Output chopper shorting the cascode sources
+-------------------------------------------
+The output chopper made before it broke through the whole 32.7 ns gap of the input chopper,
+twice a period, so each side's cascode sources were shorted and the cascodes' own VT and drain
+levels set the leg currents. The error had the same sign in both phases and grew with the
+clock. The output chopper now has its own complementary drive (sw and swb) from hulref_phase,
+whose edges cross within 0.05 ns of each other and at least 14.4 ns from either end of the
+input gap at every corner. On the schematic at tt with no mismatch the residual went from
+-0.457 mV to -0.251 mV and the ripple from 0.025 % to 0.0022 %. Over 16 samples the 3-sigma
+extreme went from -1.71 mV to -0.59 mV, and the seed that read -1.84 mV now reads -0.54 mV.
+
+Input switch charge reaching a and b
+------------------------------------
+With the timing fixed, the input switches set almost all of the remaining residual (ideal
+input switches gave -0.019 mV against -0.251 mV, ideal output switches left it at -0.255 mV).
+At each phase start the charge of the new channel and what the previous turn-off left on the
+pair's gates is pushed into a and b. Node a sees Q1's emitter (about 10 kohm) and b sees R3
+and the Q2 array (about 30 kohm), so the same charge gives a different voltage on each, which
+the pair takes as a real input and chopping cannot remove. The residual followed the switch
+size (W=2 L=0.5 -0.590 mV, W=1 L=1 -0.344 mV, W=0.5 L=0.5 -0.118 mV), so the switches are now
+W=0.42 L=0.5, the narrowest drawable, and read -0.100 mV. Dummy or CMOS switches would need the
+complementary phases as core ports and were not tried.
+
+VREF falling at 3.0 V and 85 C after degenerating the sinks
+-----------------------------------------------------------
+With the folding sinks on 0.67 V of res_high_po and the mirror degenerated, the mean of the two
+static phases fell by 30 mV between 3.6 V and 3.0 V at 85 C. The sink drains sat near 1.0 V,
+while the pass gate (the amplifier output) was only 1.00 V and the degenerated mirror put x at
+1.04 V, so both NMOS cascodes left saturation. The pass device and its copies now sit in wells
+tied to their sources at twice the width, which raised the gate by 0.21 V. The mirror got its
+own wells, vbnc comes from an undegenerated copy of the vbp diode into a W=2 L=4 diode, and the
+NMOS cascodes are W=32 L=8. The shift from 3.6 V to 3.0 V at 85 C is now -0.25 to -0.43 mV
+(operating points of three mismatch samples on the schematic).
+
+Unchopped offset from the folding sinks
+---------------------------------------
+The unchopped offset was 110 mV at VREF at 3 sigma, 29 mV of its 39 mV sigma from the folding
+sinks. Three attempts were made on the schematic at tt over 16 samples. Sinks W=8 L=8 and mirror
+W=8 L=16 on six 56 kohm units each gave 45.1 mV but caused the fall above. Sinks W=16 L=16 and a
+W=32 L=16 mirror in its own wells gave 42.5 to 43.8 mV with a -3 to -4 mV supply shift at 85 C.
+The final sizes (sinks W=32 L=16 on 334 kohm, mirror W=32 L=16 on 445 kohm) give 43.1 mV, and the
+input pair in hulref_core (10.4 mV sigma) is now the largest share.
+
+Start-up partly on at 3.6 V and -40 C
+-------------------------------------
+One mismatch sample held the start-up's enable at 0.91 V in the clk-low static phase at 3.6 V
+and -40 C, so the kick devices conducted and VREF rose 24 mV in that phase. The 1:1 sense mirror
+could barely overcome the pull-up, whose current grows with the supply, while the sense current
+falls at cold. Four sense mirror copies now hold en at 14 mV or less over the whole trim sweep at
+the three corners and 24 samples, and the worst start-up time is 0.247 ms (0.243 ms before).
+
+Core bench printing no figure
+-----------------------------
+The first core bench stored the clk-high VTRIM in a vector, which belongs to the first
+operating point's plot and is out of scope after the second one, so every run failed. The bench
+now keeps it in a control variable.
+
+Port labels moved onto vias
+---------------------------
+Labels placed on a via position were moved by Magic from metal2 to via1. They now sit 0.6 um
+along each metal2 track, away from the vias.
+
+Wire-load estimates against the extraction
+------------------------------------------
+The schematic's estimates were high on a, b and top (20, 20 and 30 fF against 11.7, 10.8 and
+2.1 fF extracted) and low on g1 and g2 (5 fF against 36 and 38 fF), and left out the input
+well's 132 fF on tail. At tt with no mismatch the chopped residual was -0.386 mV with the
+extracted core against -0.533 mV on the schematic without the estimates (input switches W=1).
+The core's estimates are gone, and every row simulates the extracted core.
