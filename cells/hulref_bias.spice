@@ -19,7 +19,7 @@ XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XMcn vbn gate rn5 rn5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 2/5 of the pass device, 5/2 of its resistor
 
 * vbn diode, built as the folding sinks
-XMdn vbn vbn dn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMdn vbn vbn dn vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRdn_1 dn dn_1 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdn_2 dn_1 dn_2 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdn_3 dn_2 dn_3 vss sky130_fd_pr__res_high_po W=1.41 L=240
