@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty clean
 
 # whole circuit at tt: chopped VREF at code 16, then the trim routine's code and VREF after trim in both ranges
 demo: layout
@@ -30,7 +30,11 @@ layout-plot: layout
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
-	signoff run crossings/crossings.toml
+	signoff run sweeps/crossings.toml
+
+# residual offset at both ends of the stated clock duty, over mismatch, outside CI
+chopduty: layout
+	signoff run sweeps/chopduty.toml
 
 # regenerate the trim string netlist
 trim-cell:

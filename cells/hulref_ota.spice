@@ -5,7 +5,7 @@
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 uA, copy of the vbp diode
 
 * folding sinks
-XMs1 d1 vbn s1 vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA, copy of the degenerated vbn diode, narrow to keep the capacitance on d1 and s1 small
+XMs1 d1 vbn s1 vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 uA, copy of the degenerated vbn diode, narrow since the chopped residual grew with the sinks' width
 XMs2 d2 vbn s2 vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sink degeneration, 334 kohm each

@@ -4,7 +4,7 @@ Crossings
 The three corners of the sign-off put slow transistors with cold and low supply, and fast
 transistors with hot and high supply. The specification's ranges also allow the other
 crossings, so each block's shortest bench is run once at four of them, outside CI, with
-``make crossings``. Their corners and rows are in crossings/crossings.toml, which is kept out of
+``make crossings``. Their corners and rows are in sweeps/crossings.toml, which is kept out of
 signoff/ so that CI's ``signoff run`` does not pick it up. The limits are the specification's,
 as in signoff/hulref.limits.toml, and the phase rows are the project's own, as in
 signoff/hulref.toml.
@@ -47,7 +47,7 @@ signoff/hulref.toml.
 Results
 -------
 
-Every figure below comes from one ``signoff run crossings/crossings.toml`` on the committed
+Every figure below comes from one ``signoff run sweeps/crossings.toml`` on the committed
 circuit, with the extracted hulref_core (capacitance only) and every other leaf as schematic,
 without mismatch. It ended SIGNOFF PASS, with all eight rows met at all four crossings. The
 start-up row uses the 10 us ramp only.
