@@ -133,8 +133,10 @@ The unchopped offset was 110 mV at VREF at 3 sigma, 29 mV of its 39 mV sigma fro
 sinks. Three attempts were made on the schematic at tt over 16 samples. Sinks W=8 L=8 and mirror
 W=8 L=16 on six 56 kohm units each gave 45.1 mV but caused the fall above. Sinks W=16 L=16 and a
 W=32 L=16 mirror in its own wells gave 42.5 to 43.8 mV with a -3 to -4 mV supply shift at 85 C.
-The final sizes (sinks W=32 L=16 on 334 kohm, mirror W=32 L=16 on 445 kohm) give 43.1 mV, and the
-input pair in hulref_core (10.4 mV sigma) is now the largest share.
+The sizes then chosen (sinks W=32 L=16 on 334 kohm, mirror W=32 L=16 on 445 kohm) gave 43.1 mV,
+and the input pair in hulref_core (10.4 mV sigma) became the largest share. The sinks were later
+narrowed to W=8 ("Chopped residual growing with the sinks' width"), and the CI run with the
+extracted core gives 31.8 mV.
 
 Start-up partly on at 3.6 V and -40 C
 -------------------------------------
@@ -162,3 +164,17 @@ The schematic's estimates were high on a, b and top (20, 20 and 30 fF against 11
 well's 132 fF on tail. At tt with no mismatch the chopped residual was -0.386 mV with the
 extracted core against -0.533 mV on the schematic without the estimates (input switches W=1).
 The core's estimates are gone, and every row simulates the extracted core.
+
+Chopped residual growing with the sinks' width
+-----------------------------------------------
+With the degenerated amplifier and the new output chopper drive together, the chopped
+residual over 16 samples at tt spread to -0.41 to +1.14 mV (3-sigma extreme 1.11 mV) in the
+whole-circuit run with the extracted core, against -0.39 to +0.05 mV with the first amplifier.
+The schematic core gave the same spread, so the extraction was not the cause. With the clock at
+100 kHz every sample's residual halved (for example +0.219 to +0.118 mV and -0.229 to
+-0.118 mV), so the term is a charge moved at each swap. Narrowing the folding sinks and their
+diode from W=32 to W=8 (L=16, same degeneration) halved it at 200 kHz as well: the same 16
+samples read -0.21 to +0.41 mV, and the sample at +1.14 mV reads +0.41 mV. A smaller mirror
+(W=8 on half the degeneration) did not help (-0.42 to +0.26 mV). The sink drains stay inside
+their windows (0.652 V at slow_cold, 1.103 V at fast_hot), although at slow_cold a sink has only
+0.16 V from drain to source. Which capacitance carries the charge was not traced further.

@@ -10,8 +10,9 @@ is the output error after one trim at 27 C, over 3.0 to 3.6 V and -40 to 85 C.
 Every block is SPICE on g5v0d10v5 MOS, pnp_05v5_W0p68L0p68, res_high_po and cap_mim_m3_1, one
 leaf a file in cells/. cells/hulref_trim.spice is typed out by hulref/gen_trim.py. The unit
 resistor strings of cells/hulref_core.spice were first typed out by a short script that is not
-kept, and the file has been edited by hand since. The other leaves are hand-written. No block is
-drawn yet, so every figure below comes from the schematic.
+kept, and the file has been edited by hand since. The other leaves are hand-written. The core
+(hulref_core) is drawn in layout/hulref_core.tcl, and every row of the sign-off simulates its
+extraction (capacitance only) with the other seven leaves as schematics.
 
 ## Block diagram
 
@@ -50,10 +51,13 @@ trim_hi|               |trim_lo
 | range_sel | input | vdd, static | low selects 1.2 V, high selects 2.4 V |
 | vref | output | 1.2 or 2.4 V | buffered reference, up to 100 pF, no DC load |
 
-The phases follow the level of clk, so a clk duty D moves the chopped VREF by about (2D - 1)
-times the unchopped offset at VREF. At the ends of the stated range that is 1 % of it: 0.1 mV
-for a sample with 10.6 mV of unchopped offset (chopduty bench), and about 1.1 mV at the
-3-sigma unchopped offset of 110 mV, which is more than the offset row allows.
+hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 20 to 40 ns between
+them over the corners and crossings) and the output chopper's drive sw and swb, which cross in
+the middle of each gap. The phases follow the level of clk, so a clk duty D moves the chopped
+VREF by about (2D - 1) times the unchopped offset at VREF. At the ends of the stated range that
+is 1 % of it. `make chopduty` runs both ends over four mismatch samples: the sample with
+17.7 mV of unchopped offset moves by 0.19 mV, and the worst figure is -0.30 mV at a duty of
+50.5 %. At the 3-sigma unchopped offset (31.8 mV) the duty term alone is about 0.32 mV.
 
 ## Trim
 
@@ -65,86 +69,120 @@ which prints the code for the part (here `code = 12`) and whether it was clamped
 the range. The same code serves both ranges, since the buffer doubles the same VTRIM in the
 2.4 V range. One code moves VREF by about 0.85 mV at 1.2 V.
 
+## Layout
+
+hulref_core is drawn by layout/hulref_core.tcl from the kit's Magic device generators, with
+boxes, paint and vias for the wiring: the 5 x 5 PNP array (Q1 in the centre, the eight Q2 units
+around it, sixteen dummies), the 67 res_high_po units of R1, R2 and R3 in one row (R1 and R2
+interdigitated unit by unit, R3 in the centre, a dummy at each end), the input pair as a
+common-centroid quad of W=8 halves in one n-well tied to tail, and the four input switches
+beside it. The drawn area is 160.21 x 70.56 um (11,304 um2), as signoff measures it.
+signoff/hulref_core.toml holds it to zero DRC errors (KLayout's deck and Magic's full rules), an
+LVS match and the row core_vtrim_code16, and the planted layout fault (one Q2 emitter tied to
+the dummies) must be caught by LVS. `make layout` writes build/layout/hulref_core.gds and
+`make layout-plot` the picture below.
+
+![hulref_core layout](doc/hulref_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the `signoff run` that
-.ci/run made on a clean clone, with the circuit as committed here. Worst is the figure furthest
-towards its limit over the corners, ranges and mismatch samples that the row asks for. The last
-row is the project's own, for the clock duty that the Signals table states.
+Every figure below comes from the `signoff run` of each configuration in signoff/ that .ci/run
+made on a clean clone, with the circuit as committed here: the extracted core (capacitance
+only) and the other leaves as schematics. Worst is the figure furthest towards its limit over
+the corners, ranges and mismatch samples that the row asks for, and the margin is its distance
+from the nearer limit. The rows from phase_overlap to startup_release are the project's own, and
+core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
 
-| row | worst | limit | unit | where | status |
-|---|---|---|---|---|---|
-| vref_error_trimmed | 0.827 | at most 1 | % | slow_cold range_sel=0 sample 23 | met |
-| tc_box | 16.1 | at most 40 | ppm/C | tt | met |
-| tc_box_mismatch (stretch) | 42.5 | at most 60 | ppm/C | tt sample 7 | met |
-| offset_chopped_3sigma | -1.71 | at most 1 | mV | tt, 16 samples (mean -0.49, sigma 0.41) | missed, pending |
-| offset_chopped_samples | -1.12 | -1 to 1 | mV | tt sample 1 | missed, pending |
-| offset_chopped_corners | -0.58 | -1 to 1 | mV | fast_hot | met |
-| offset_unchopped_3sigma (stretch) | 110 | at most 1 | mV | tt, 16 samples | missed, printed |
-| ripple | 0.119 | at most 0.15 | % of VREF p-p | tt range_sel=1 sample 13 | met |
-| ripple_corners | 0.027 | at most 0.15 | % of VREF p-p | fast_hot | met |
-| psrr_1khz | 52.3 | at least 45 | dB | slow_cold range_sel=1 | met |
-| startup | 0.243 | at most 1 | ms | slow_cold, 10 us ramp, range_sel=1 | met |
-| supply_current | 67.3 | at most 120 | uA | tt range_sel=0 | met |
-| noise (stretch, estimate from .noise) | 237 | at most 50 | uVrms | fast_hot | missed, printed |
-| trim_step | 0.198 | at most 0.2 | % of RPTAT | slow_cold | met |
-| trim_span_low | 3.026 | at least 3 | % of RPTAT | fast_hot | met |
-| trim_span_high | 3.026 | at least 3 | % of RPTAT | fast_hot | met |
-| model_vref_1v2 | | at most 2 | mV | | model not built, pending |
-| model_vref_2v4 | | at most 4 | mV | | model not built, pending |
-| function_typical | -0.014 | -1 to 1 | % | tt range_sel=1 | met |
-| function | -0.231 | -2 to 2 | % | slow_cold range_sel=1 | met |
-| core_loop_pm | 84.3 | at least 45 | deg | tt | met |
-| core_loop_gm | 28.8 | at least 10 | dB | fast_hot | met |
-| buffer_loop_pm | 58.6 | at least 45 | deg | fast_hot range_sel=1 | met |
-| buffer_loop_gm | 19.2 | at least 10 | dB | fast_hot range_sel=1 | met |
-| offset_chopped_duty | -1.23 | -1 to 1 | mV | tt, duty 50.5 %, sample 1 | missed, pending |
+| row | worst | limit | margin | unit | where | status |
+|---|---|---|---|---|---|---|
+| vref_error_trimmed | 0.6093 | at most 1 | 0.391 | % | slow_cold range_sel=1 sample 8 | met |
+| tc_box | 15.03 | at most 40 | 25 | ppm/C | tt range_sel=0 | met |
+| tc_box_mismatch (stretch) | 30.24 | at most 60 | 29.8 | ppm/C | tt range_sel=0 sample 8 | met |
+| offset_chopped_3sigma | -0.4565 | -1 to 1 | 0.543 | mV | tt range_sel=0, 3sigma of 16 samples | met |
+| offset_chopped_samples | 0.4136 | -1 to 1 | 0.586 | mV | tt range_sel=0 sample 13 | met |
+| offset_chopped_corners | -0.07378 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
+| offset_unchopped_3sigma (stretch) | 31.84 | -1 to 1 | -30.8 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
+| ripple | 0.03769 | at most 0.15 | 0.112 | % of VREF p-p | tt range_sel=1 sample 13 | met |
+| ripple_corners | 0.004575 | at most 0.15 | 0.145 | % of VREF p-p | fast_hot range_sel=0 | met |
+| psrr_1khz | 52.16 | at least 45 | 7.16 | dB | slow_cold range_sel=1 | met |
+| startup | 0.2368 | at most 1 | 0.763 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
+| supply_current | 69.65 | at most 120 | 50.3 | uA | tt range_sel=0 | met |
+| noise (stretch, estimate from .noise) | 95.35 | at most 50 | -45.3 | uVrms | fast_hot range_sel=0 | missed, printed |
+| trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
+| trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
+| trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
+| model_vref_1v2 | | at most 2 | | mV | | model not built, pending |
+| model_vref_2v4 | | at most 4 | | mV | | model not built, pending |
+| function_typical | 0.03325 | -1 to 1 | 0.967 | % | tt range_sel=0 | met |
+| function | 0.2489 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
+| core_loop_pm | 80.85 | at least 45 | 35.9 | deg | tt | met |
+| core_loop_gm | 39.96 | at least 10 | 30 | dB | fast_hot | met |
+| buffer_loop_pm | 58.58 | at least 45 | 13.6 | deg | fast_hot range_sel=1 | met |
+| buffer_loop_gm | 19.2 | at least 10 | 9.2 | dB | fast_hot range_sel=1 | met |
+| phase_overlap | 0.038 | at most 3 | 2.96 | ns | tt | met |
+| phase_margin | 14.83 | at least 5 | 9.83 | ns | fast_hot | met |
+| sink_drain_slow_cold | 0.6517 | 0.61 to 0.99 | 0.0417 | V | slow_cold range_sel=0 | met |
+| sink_drain_fast_hot | 1.103 | 0.93 to 1.33 | 0.173 | V | fast_hot range_sel=0 | met |
+| startup_release | 0.01518 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 20 | met |
+| core_vtrim_code16 | 0.2515 | -1 to 1 | 0.748 | % | fast_hot range_sel=0 | met |
 
-The core loop crosses at 4.0 kHz (slow_cold) to 5.8 kHz (fast_hot), and the buffer loop at
-280 to 480 kHz. At tt with no mismatch, code 16 gives 1.2003 V at 27 C, the codes run from
-1.1867 V (code 0) to 1.2130 V (code 31), and the trim routine keeps code 16.
+At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
+core loop crosses at 5.4 to 7.8 kHz over the corners, and the buffer loop at 283 to 482 kHz.
+The residual offset at VREF is 0.46 mV at 3 sigma over 16 samples (mean -0.02 mV, sigma
+0.145 mV), beside an
+unchopped offset of 31.8 mV at 3 sigma.
+
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
+specification's ranges (doc/crossings.rst, all rows met), and `make chopduty` runs the clock
+duty row at both ends of the stated duty over four mismatch samples (last run: met, worst
+-0.305 mV at 50.5 %, sample 3, extracted core).
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in one of those CI runs, with eight
-single-threaded ngspice runs at a time. Two runs of the whole of .ci/run on clean clones took 37
-and 29 minutes of wall time on 8 cores, against a target of 30, and gave the same figures.
+The minutes below are the summed run times of each bench in the CI run above, with one
+single-threaded ngspice run a core. Two whole runs were timed: the CI run (27 minutes of wall time
+for the whole of .ci/run on 8 cores) and an earlier `signoff run signoff/hulref.toml` on 7
+cores, with the clock-duty row still in it and the wider folding sinks (34 minutes). The
+clock-duty row left CI for `make chopduty` because of that run.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| trim | 145 | 93 |
-| chop | 38 | 115 |
-| chopduty | 8 | 24 |
-| startup | 12 | 41 |
-| func | 6 | 4.0 |
-| codes | 3 | 0.9 |
-| iq | 2 | 0.5 |
-| psrr, noise, coreloop, bufloop | 18 | 0.6 |
-| planted fault (codes at 3 corners) | 3 | 0.3 |
+| chop | 38 | 87.6 |
+| trim | 145 | 60.6 |
+| startup | 12 | 45.2 |
+| func | 6 | 4.1 |
+| codes | 3 | 0.8 |
+| phase, iq, opbias | 7 | 1.2 |
+| psrr, noise, coreloop, bufloop | 18 | 0.7 |
+| planted circuit fault (codes at 3 corners) | 3 | 0.8 |
+| hulref_core: core bench, DRC, LVS, extraction, layout fault | 3 | 0.2 |
+| total | 235 | 201 |
 
 ## Build and check
 
-The project needs ngspice 45, Python 3.11 with NumPy and pytest, the SKY130 PDK under
-$PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines. `signoff run` is
-the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. While
-any row stands in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice 45, Magic, Netgen and KLayout, Python 3.11 with NumPy and pytest, the
+SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines.
+`signoff run` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is
+signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-    make demo    # whole circuit at tt, both ranges: VREF at code 16, the trim code, VREF after trim
-    make test    # pytest, then signoff run on each configuration in signoff/
+    make demo        # whole circuit at tt: VREF at code 16, then the trim code and VREF after trim in both ranges
+    make test        # pytest, the core layout, then signoff run on each configuration in signoff/
+    make layout      # the core's GDS in build/layout
+    make crossings   # each block's shortest bench at four crossings of the ranges
+    make chopduty    # the residual offset at both ends of the clock duty
 
 `make trim-cell` regenerates cells/hulref_trim.spice with hulref/gen_trim.py, which typed out
-that netlist. .ci/run installs the Python packages, runs `make test` and prints signoff/pending.
+that netlist. .ci/run installs the Python packages, checks the tools, runs `make test` and
+prints signoff/pending.
 
 ## Status
 
 | item | status |
 |---|---|
-| all eight leaves and the top level as transistors | first cut, works at every corner |
-| function_typical and every other transistor row | benched in CI, figures above |
-| rows missed on the schematic | listed in signoff/pending with their figures |
-| planted circuit fault (trim bits reversed, caught by trim_step) | in CI |
-| second circuit fault, layout fault | not planted yet |
-| hulref_core layout and extraction | not drawn yet, every row runs on the schematic |
-| real-number model and its bench | not built yet, both model rows pending |
+| all eight leaves and the top level as transistors | work at every corner and at four crossings |
+| hulref_core layout, extraction, its analog configuration | drawn, DRC and LVS clean, extracted into every row |
+| every binding row but the model's | met in CI, figures above |
+| planted faults: trim bits reversed (trim_step), Q2 emitter on the dummies (LVS) | caught in CI |
+| real-number model, its bench and the second circuit fault | not built yet, listed in signoff/pending |
 | datasheet | not written yet |
-| block crossings outside CI (ss cold 3.0 V, ff hot 3.0 V, passives opposite) | not run yet |
+| other blocks drawn | not yet |
