@@ -47,8 +47,8 @@ signoff/hulref.toml.
 Results
 -------
 
-Every figure below comes from one ``signoff run sweeps/crossings.toml`` on the committed
-circuit, with the extracted hulref_core (capacitance only) and every other leaf as schematic,
+Every figure below comes from one ``make crossings`` (``signoff run sweeps/crossings.toml``)
+on the committed circuit, with the extracted hulref_core (capacitance only) and every other leaf as schematic,
 without mismatch. It ended SIGNOFF PASS, with all eight rows met at all four crossings. The
 start-up row uses the 10 us ramp only.
 
@@ -62,33 +62,33 @@ start-up row uses the 10 us ramp only.
      - ff_hot_high
      - ff_cold_high
    * - func error, 1.2 V range (%)
-     - 0.025
-     - 0.112
-     - -0.501
-     - -0.311
+     - 0.028
+     - 0.066
+     - -0.511
+     - -0.309
    * - func error, 2.4 V range (%)
-     - 0.022
-     - 0.108
-     - -0.507
-     - -0.314
+     - 0.023
+     - 0.061
+     - -0.512
+     - -0.312
    * - core loop phase margin (deg)
-     - 81.8
-     - 82.4
+     - 82.1
+     - 85.8
+     - 81.2
      - 80.3
-     - 80.2
    * - core loop gain margin (dB)
-     - 49.8
-     - 28.9
-     - 35.3
-     - 46.7
+     - 38.8
+     - 21.5
+     - 31.9
+     - 41.0
    * - core loop crossing (kHz)
-     - 8.0
+     - 7.9
      - 7.6
-     - 5.4
+     - 5.3
      - 5.5
    * - buffer phase margin, 1.2 V / 2.4 V (deg)
      - 77.9 / 59.5
-     - 76.1 / 58.4
+     - 76.0 / 58.4
      - 85.2 / 65.0
      - 86.9 / 66.3
    * - buffer gain margin, 1.2 V / 2.4 V (dB)
@@ -97,30 +97,31 @@ start-up row uses the 10 us ramp only.
      - 32.5 / 20.9
      - 34.6 / 21.2
    * - start-up, 10 us ramp, 1.2 V / 2.4 V (ms)
-     - 0.158 / 0.158
-     - 0.204 / 0.204
-     - 0.289 / 0.289
-     - 0.199 / 0.199
+     - 0.157 / 0.157
+     - 0.192 / 0.192
+     - 0.273 / 0.272
+     - 0.193 / 0.193
    * - input chopper gap, rising / falling clock (ns)
      - 31.2 / 32.1
-     - 39.9 / 39.7
-     - 39.8 / 39.9
+     - 39.9 / 39.4
+     - 39.9 / 39.9
      - 19.8 / 19.8
    * - sw and swb overlap (ns)
-     - 0.035
+     - 0.034
      - 0.106
-     - 0.110
+     - 0.107
      - 0.026
    * - output crossing to either end of the gap (ns)
      - 14.5
-     - 18.8
+     - 17.9
      - 18.4
      - 9.6
 
 No block stopped working or missed a row at a crossing, so nothing was mended. The smallest
 margins are the buffer's phase margin in the 2.4 V range at ff_hot_low (58.4 degrees against
 45) and the output crossing's distance from the gap's end at ff_cold_high (9.6 ns against 5 ns),
-where the gap itself shrinks to 19.8 ns.
+where the gap itself shrinks to 19.8 ns. The core loop's gain margin is smallest at ff_hot_low
+(21.5 dB against 10).
 
 Not run at the crossings: the mismatch samples, the 1 ms start-up ramp, and the benches of the
 rows that do not judge a block's working (trim, chop, psrr, iq, noise, codes).
