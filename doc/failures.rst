@@ -102,7 +102,7 @@ clock. The output chopper now has its own complementary drive (sw and swb) from 
 whose edges cross within 0.05 ns of each other and at least 14.4 ns from either end of the
 input gap at every corner. On the schematic at tt with no mismatch the residual went from
 -0.457 mV to -0.251 mV and the ripple from 0.025 % to 0.0022 %. Over 16 samples the 3-sigma
-extreme went from -1.71 mV to -0.59 mV, and the seed that read -1.84 mV now reads -0.54 mV.
+extreme went from -1.71 mV to -0.59 mV, and the sample that read -1.84 mV now reads -0.54 mV.
 
 Input switch charge reaching a and b
 ------------------------------------
@@ -170,8 +170,8 @@ Chopped residual growing with the sinks' width
 With the degenerated amplifier and the new output chopper drive together, the chopped
 residual over 16 samples at tt spread to -0.41 to +1.14 mV (3-sigma extreme 1.11 mV) in the
 whole-circuit run with the extracted core, against -0.39 to +0.05 mV with the first amplifier.
-The schematic core gave the same spread, so the extraction was not the cause. With the clock at
-100 kHz every sample's residual halved (for example +0.219 to +0.118 mV and -0.229 to
+The schematic core gave a similar spread (-0.94 to +0.99 mV), so the extraction was not the
+cause. With the clock at 100 kHz every sample's residual halved (for example +0.219 to +0.118 mV and -0.229 to
 -0.118 mV), so the term is a charge moved at each swap. Narrowing the folding sinks and their
 diode from W=32 to W=8 (L=16, same degeneration) halved it at 200 kHz as well: the same 16
 samples read -0.21 to +0.41 mV, and the sample at +1.14 mV reads +0.41 mV. A smaller mirror
