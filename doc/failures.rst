@@ -171,8 +171,8 @@ With the degenerated amplifier and the new output chopper drive together, the ch
 residual over 16 samples at tt spread to -0.41 to +1.14 mV (3-sigma extreme 1.11 mV) in the
 whole-circuit run with the extracted core, against -0.39 to +0.05 mV with the first amplifier.
 The schematic core gave a similar spread (-0.94 to +0.99 mV), so the extraction was not the
-cause. With the clock at 100 kHz the residual of each of the 8 samples that were run halved
-(for example +0.219 to +0.118 mV and -0.229 to -0.118 mV), so the term is a charge moved at
+cause. With the clock at 100 kHz the residuals of the 8 samples that were run fell to about
+half where they were larger than 0.02 mV (for example +0.219 to +0.118 mV and -0.229 to -0.118 mV), so the term is a charge moved at
 each swap. Narrowing the folding sinks and their diode from W=32 to W=8 (L=16, same
 degeneration) halved it at 200 kHz as well: the same 16 samples read -0.21 to +0.41 mV, and the
 sample at +1.14 mV reads +0.41 mV. A smaller mirror (W=8 on half the degeneration) did not help
