@@ -140,10 +140,10 @@ duty row at both ends of the stated duty over four mismatch samples (last run: m
 ## CPU time
 
 The minutes below are the summed run times of each bench in the CI run above, with one
-single-threaded ngspice run a core. Two whole runs were timed: the CI run (27 minutes of wall time
-for the whole of .ci/run on 8 cores) and an earlier `signoff run signoff/hulref.toml` on 7
-cores, with the clock-duty row still in it and the wider folding sinks (34 minutes). The
-clock-duty row left CI for `make chopduty` because of that run.
+single-threaded ngspice run a core. Two whole runs of .ci/run on clean clones took 27 and 28
+minutes of wall time on 8 cores and gave the same figures. An earlier `signoff run
+signoff/hulref.toml` on 7 cores, with the clock-duty row still in it and the wider folding
+sinks, took 34 minutes, and the clock-duty row left CI for `make chopduty` because of it.
 
 | bench | runs | CPU minutes |
 |---|---|---|
