@@ -106,7 +106,8 @@ extreme went from -1.71 mV to -0.59 mV, and the sample that read -1.84 mV now re
 
 Input switch charge reaching a and b
 ------------------------------------
-With the timing fixed, the input switches set almost all of the remaining residual (ideal
+With the timing fixed, the input switches set almost all of the remaining residual (schematic,
+tt, no mismatch; ideal
 input switches gave -0.019 mV against -0.251 mV, ideal output switches left it at -0.255 mV).
 At each phase start the charge of the new channel and what the previous turn-off left on the
 pair's gates is pushed into a and b. Node a sees Q1's emitter (about 10 kohm) and b sees R3
@@ -144,7 +145,7 @@ One mismatch sample held the start-up's enable at 0.91 V in the clk-low static p
 and -40 C, so the kick devices conducted and VREF rose 24 mV in that phase. The 1:1 sense mirror
 could barely overcome the pull-up, whose current grows with the supply, while the sense current
 falls at cold. Four sense mirror copies now hold en at 14 mV or less over the whole trim sweep at
-the three corners and 24 samples, and the worst start-up time is 0.247 ms (0.243 ms before).
+the three corners and 24 samples on the schematic (15 mV in CI with the extracted core), and the worst start-up time is 0.247 ms (0.243 ms before).
 
 Core bench printing no figure
 -----------------------------

@@ -52,7 +52,7 @@ trim_hi|               |trim_lo
 | vref | output | 1.2 or 2.4 V | buffered reference, up to 100 pF, no DC load |
 
 hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 20 to 40 ns between
-them over the corners and crossings) and the output chopper's drive sw and swb, which cross in
+them over the corners and crossings, from the phase bench in CI and `make crossings`) and the output chopper's drive sw and swb, which cross in
 the middle of each gap. The phases follow the level of clk, so a clk duty D moves the chopped
 VREF by about (2D - 1) times the unchopped offset at VREF. At the ends of the stated range that
 is 1 % of it. `make chopduty` runs both ends over four mismatch samples: the sample with
