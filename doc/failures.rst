@@ -107,15 +107,14 @@ extreme went from -1.71 mV to -0.59 mV, and the sample that read -1.84 mV now re
 Input switch charge reaching a and b
 ------------------------------------
 With the timing fixed, the input switches set almost all of the remaining residual (schematic,
-tt, no mismatch; ideal
-input switches gave -0.019 mV against -0.251 mV, ideal output switches left it at -0.255 mV).
-At each phase start the charge of the new channel and what the previous turn-off left on the
-pair's gates is pushed into a and b. Node a sees Q1's emitter (about 10 kohm) and b sees R3
-and the Q2 array (about 30 kohm), so the same charge gives a different voltage on each, which
-the pair takes as a real input and chopping cannot remove. The residual followed the switch
-size (W=2 L=0.5 -0.590 mV, W=1 L=1 -0.344 mV, W=0.5 L=0.5 -0.118 mV), so the switches are now
-W=0.42 L=0.5, the narrowest drawable, and read -0.100 mV. Dummy or CMOS switches would need the
-complementary phases as core ports and were not tried.
+tt, no mismatch; ideal input switches gave -0.019 mV against -0.251 mV, ideal output switches
+left it at -0.255 mV). At each phase start the charge of the new channel and what the previous
+turn-off left on the pair's gates is pushed into a and b. Node a sees Q1's emitter (about 10
+kohm) and b sees R3 and the Q2 array (about 30 kohm), so the same charge gives a different
+voltage on each, which the pair takes as a real input and chopping cannot remove. The residual
+followed the switch size (W=2 L=0.5 -0.590 mV, W=1 L=1 -0.344 mV, W=0.5 L=0.5 -0.118 mV), so the
+switches are now W=0.42 L=0.5, the narrowest drawable, and read -0.100 mV. Dummy or CMOS
+switches would need the complementary phases as core ports and were not tried.
 
 VREF falling at 3.0 V and 85 C after degenerating the sinks
 -----------------------------------------------------------
@@ -144,8 +143,9 @@ Start-up partly on at 3.6 V and -40 C
 One mismatch sample held the start-up's enable at 0.91 V in the clk-low static phase at 3.6 V
 and -40 C, so the kick devices conducted and VREF rose 24 mV in that phase. The 1:1 sense mirror
 could barely overcome the pull-up, whose current grows with the supply, while the sense current
-falls at cold. Four sense mirror copies now hold en at 14 mV or less over the whole trim sweep at
-the three corners and 24 samples on the schematic (15 mV in CI with the extracted core), and the worst start-up time is 0.247 ms (0.243 ms before).
+falls at cold. Four sense mirror copies now hold en at 14 mV or less over the whole trim sweep
+at the three corners and 24 samples on the schematic (15 mV in CI with the extracted core), and
+the worst start-up time is 0.247 ms (0.243 ms before).
 
 Core bench printing no figure
 -----------------------------
