@@ -51,6 +51,9 @@ trim_hi|               |trim_lo
 | range_sel | input | vdd, static | low selects 1.2 V, high selects 2.4 V |
 | vref | output | 1.2 or 2.4 V | buffered reference, up to 100 pF, no DC load |
 
+hulref has no synthesised logic. The non-overlap generator hulref_phase is transistors like
+every other leaf, so the project has no OpenROAD flow, no logic bench and no logic fault.
+
 hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 20 to 40 ns between
 them over the corners and crossings, from the phase bench in CI and `make crossings`) and the output chopper's drive sw and swb, which cross in
 the middle of each gap. The phases follow the level of clk, so a clk duty D moves the chopped
