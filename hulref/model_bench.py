@@ -1,0 +1,221 @@
+"""Model bench: fit the real-number model from static block simulations, then compare it with the transistors."""
+
+import argparse
+import itertools
+import json
+import sys
+from pathlib import Path
+
+from hulref import model
+from hulref.model import Fit, ModelError
+from hulref.ngspice import NgspiceError, Session
+from hulref.run import REPO, TOP_LEVEL, RunError, compose, format_figure
+from hulref.trim_bench import BenchError, CoreOff, core_threshold, environment
+
+TOP_DECK = REPO / "benches" / "model_top.sp"
+BUFFER_DECK = REPO / "benches" / "model_buffer.sp"
+
+# Nodes and sources of the decks
+VREF_NODE = "vref"
+VTRIM_NODE = "xdut.vtrim"
+EMITTER_NODE = "xdut.xcore.a"
+BASE_NODE = "xdut.xcore.b"
+CORE_EMITTER_NODE = "xdut.xcore.e2"
+BIAS_NODE = "xdut.vbp"
+SUPPLY_SOURCE = "vdd"
+CLOCK_SOURCE = "vclk"
+RANGE_SOURCE = "vrange"
+TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4")
+BUFFER_INPUT_SOURCE = "vtrim"
+BUFFER_BIAS_SOURCE = "vbias"
+
+# Fit points
+FIT_TEMPS = (-40.0, 27.0, 85.0)
+FIT_TEMP = 27.0
+FIT_VDD = 3.3
+FIT_CODES = (0, 31)
+FIT_SUPPLIES = (3.0, 3.6)
+# Ideal VTRIM levels around the trim span for the buffer's gain and offset
+BUFFER_LEVELS = (1.18, 1.22)
+
+# Comparison points
+COMPARE_TEMPS = (-40.0, 27.0, 85.0)
+COMPARE_SUPPLIES = (3.0, 3.6)
+COMPARE_CODES = (0, 16, 31)
+
+# Long sweep (make model-sweep)
+SWEEP_TEMPS = tuple(float(temp) for temp in range(-40, 86, 5))
+SWEEP_SUPPLIES = (3.0, 3.3, 3.6)
+SWEEP_CODES = tuple(range(32))
+
+
+def comparison_points():
+    return list(itertools.product(COMPARE_TEMPS, COMPARE_SUPPLIES, COMPARE_CODES, model.RANGES))
+
+
+def sweep_points():
+    return list(itertools.product(SWEEP_TEMPS, SWEEP_SUPPLIES, SWEEP_CODES, model.RANGES))
+
+
+class StaticDeck:
+    """One loaded circuit whose static operating points are read in both clock phases."""
+
+    def __init__(self, session):
+        self.session = session
+        self.ops = 0
+
+    def alter(self, source, value):
+        self.session.command(f"alter {source} dc={value:.6g}")
+
+    def op(self, temp, nodes):
+        self.session.command(f"option temp={temp:g}")
+        self.session.command("op")
+        self.ops += 1
+        values = {}
+        for node in nodes:
+            vector = self.session.vector(node).real
+            if len(vector) != 1 or not abs(vector[0]) < 1e3:
+                raise BenchError(f"op at {temp:g} C gives {node} = {vector}")
+            values[node] = float(vector[0])
+        self.session.command("destroy all")
+        return values
+
+
+class TopDeck(StaticDeck):
+    """The whole circuit, with the mean of the two static clock phases at each point."""
+
+    NODES = (VREF_NODE, VTRIM_NODE, EMITTER_NODE, BASE_NODE, CORE_EMITTER_NODE, BIAS_NODE)
+
+    def __init__(self, session):
+        super().__init__(session)
+        self.points = {}
+
+    def static(self, temp, vdd, code, range_sel):
+        key = (temp, vdd, code, range_sel)
+        if key not in self.points:
+            phases = []
+            for clock_high in (True, False):
+                self.alter(SUPPLY_SOURCE, vdd)
+                self.alter(CLOCK_SOURCE, vdd if clock_high else 0.0)
+                for bit, source in enumerate(TRIM_SOURCES):
+                    self.alter(source, vdd if code >> bit & 1 else 0.0)
+                self.alter(RANGE_SOURCE, vdd if range_sel else 0.0)
+                values = self.op(temp, self.NODES)
+                drop = values[BASE_NODE] - values[CORE_EMITTER_NODE]
+                if drop < core_threshold(temp):
+                    raise CoreOff(
+                        f"core current too low at {temp:g} C, {vdd:g} V, code {code}, range_sel {range_sel}, "
+                        f"clk {'high' if clock_high else 'low'}: v(b) - v(e2) = {drop:.4g} V, "
+                        f"needs {core_threshold(temp):.4g} V"
+                    )
+                phases.append(values)
+            mean = {node: (phases[0][node] + phases[1][node]) / 2 for node in self.NODES}
+            self.points[key] = {
+                "vref": mean[VREF_NODE],
+                "vtrim": mean[VTRIM_NODE],
+                "vbe1": mean[EMITTER_NODE],
+                "dvbe": mean[BASE_NODE] - mean[CORE_EMITTER_NODE],
+                "bias": vdd - mean[BIAS_NODE],
+            }
+        return self.points[key]
+
+    def ratio(self, temp, vdd, code):
+        point = self.static(temp, vdd, code, 0)
+        return (point["vtrim"] - point["vbe1"]) / point["dvbe"]
+
+
+class BufferDeck(StaticDeck):
+    """hulref_buffer and hulref_range alone, from an ideal VTRIM and bias."""
+
+    def static(self, temp, vdd, bias, vtrim, range_sel):
+        self.alter(SUPPLY_SOURCE, vdd)
+        self.alter(BUFFER_BIAS_SOURCE, bias)
+        self.alter(BUFFER_INPUT_SOURCE, vtrim)
+        self.alter(RANGE_SOURCE, vdd if range_sel else 0.0)
+        return self.op(temp, (VREF_NODE,))[VREF_NODE]
+
+
+def fit_core(top):
+    at_code16 = [top.static(temp, FIT_VDD, model.CENTRE_CODE, 0) for temp in FIT_TEMPS]
+    vbe1 = model.solve_law(FIT_TEMPS, [point["vbe1"] for point in at_code16])
+    dvbe = model.solve_law(FIT_TEMPS, [point["dvbe"] for point in at_code16])
+    ratio16, step = model.code_line(FIT_CODES, [top.ratio(FIT_TEMP, FIT_VDD, code) for code in FIT_CODES])
+    low, high = (top.static(FIT_TEMP, vdd, model.CENTRE_CODE, 0)["vtrim"] for vdd in FIT_SUPPLIES)
+    k_vdd = model.slope(FIT_SUPPLIES[0], low, FIT_SUPPLIES[1], high)
+    return vbe1, dvbe, ratio16, step, k_vdd
+
+
+def fit_buffer(buffer, bias):
+    gains, offsets = {}, {}
+    for range_sel in model.RANGES:
+        low, high = (buffer.static(FIT_TEMP, FIT_VDD, bias, level, range_sel) for level in BUFFER_LEVELS)
+        gains[range_sel], offsets[range_sel] = model.buffer_fit(BUFFER_LEVELS[0], low, BUFFER_LEVELS[1], high)
+    return gains, offsets
+
+
+def run(folder, header, netlist, sweep=False):
+    session = Session()
+    try:
+        text = compose(TOP_DECK, header, netlist, TOP_LEVEL)
+        (folder / "model_top.sp").write_text(text)
+        session.circuit(text.splitlines())
+        top = TopDeck(session)
+        vbe1, dvbe, ratio16, step, k_vdd = fit_core(top)
+        transistors = {point: top.static(*point)["vref"] for point in comparison_points()}
+        bias = top.static(FIT_TEMP, FIT_VDD, model.CENTRE_CODE, 0)["bias"]
+
+        text = compose(BUFFER_DECK, header, netlist, TOP_LEVEL)
+        (folder / "model_buffer.sp").write_text(text)
+        session.circuit(text.splitlines())
+        buffer = BufferDeck(session)
+        gains, offsets = fit_buffer(buffer, bias)
+    finally:
+        (folder / "run.log").write_text("\n".join(session.output) + "\n")
+
+    fit = Fit(vbe1, dvbe, ratio16, step, k_vdd, gains, offsets)
+    (folder / "model_fit.json").write_text(json.dumps(fit.parameters(), indent=2) + "\n")
+
+    points = comparison_points()
+    records = model.run_icarus(fit, points, folder)
+    rows = [(record["range_sel"], record["vref_static"], transistors[point]) for record, point in zip(records, points)]
+    worst = model.worst_per_range(rows)
+    lines = ["temp_c,vdd_v,code,range_sel,vref_model_v,vref_transistors_v,diff_mv"]
+    for point, (range_sel, model_value, transistor_value) in zip(points, rows):
+        temp, vdd, code, _ = point
+        lines.append(
+            f"{temp:g},{vdd:g},{code},{range_sel},{model_value:.9f},{transistor_value:.9f},"
+            f"{(model_value - transistor_value) * 1e3:.4f}"
+        )
+    (folder / "model_compare.csv").write_text("\n".join(lines) + "\n")
+    if sweep:
+        model.run_icarus(fit, sweep_points(), folder, name="model_sweep")
+
+    figures = [(f"vref_diff_{model.RANGE_NAMES[r]}_mv", worst[r] * 1e3) for r in model.RANGES]
+    figures += fit.figures()
+    figures += [("ops", top.ops + buffer.ops), ("core_ok", 1)]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hulref.model_bench")
+    parser.add_argument("--sweep", action="store_true", help="also run the model over the long sweep's grid")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        figures = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), args.sweep)
+    except CoreOff as error:
+        print("core_ok = 0")
+        print(f"hulref.model_bench: {error}, the run is void", file=sys.stderr)
+        return 1
+    except (BenchError, ModelError, RunError, NgspiceError, ValueError, OSError) as error:
+        print(f"hulref.model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

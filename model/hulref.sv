@@ -1,0 +1,114 @@
+// Real-number model of hulref. The static output follows the circuit's own equations:
+// VREF = k_range (VTRIM + Vos_buffer), with VTRIM = VBE1(T) + (RPTAT(code) / R3) dVBE(T)
+// + k_vdd (vdd - 3.3 V). The output vref adds the chopped residual and a triangle ripple at
+// the clock frequency, while vref_static leaves both out.
+//
+// VBE1 and dVBE follow the same law, V(T) = c0 + c1 x + c2 x ln(x) with x = T / 300.15 K,
+// fitted through -40, 27 and 85 C. dVBE is not PTAT in this kit, so it needs the curvature
+// term as much as VBE1 does. The defaults are the model bench's fit at tt (schematic leaves,
+// extracted core); `python3 -m hulref.model_bench` prints the same fit for any corner.
+
+`timescale 1ns / 1ps
+
+module hulref #(
+    // VBE1(T)
+    parameter real VBE1_C0_V = 1.2,
+    parameter real VBE1_C1_V = -0.5,
+    parameter real VBE1_C2_V = 0.0,
+
+    // dVBE(T)
+    parameter real DVBE_C0_V = 0.0,
+    parameter real DVBE_C1_V = 0.0575,
+    parameter real DVBE_C2_V = 0.0,
+
+    // RPTAT / R3, a straight line in the code
+    parameter real RPTAT_R3_CODE16 = 7.45,
+    parameter real RPTAT_R3_STEP = 0.0147,
+
+    // supply, in V per V
+    parameter real K_VDD = 0.0,
+
+    // buffer and range divider
+    parameter real K_RANGE_1V2 = 1.0,
+    parameter real K_RANGE_2V4 = 2.0,
+    parameter real VOS_BUFFER_1V2_V = 0.0,
+    parameter real VOS_BUFFER_2V4_V = 0.0,
+
+    // Chopped residual at VTRIM: the mean over 16 mismatch samples at tt, 1.2 V range, of the
+    // CI run that the README reports (-0.02 mV at VREF)
+    parameter real RESIDUAL_V = -0.02e-3,
+
+    // Ripple in % of VREF, peak-to-peak over whole clock periods: the worst corner without
+    // mismatch in the same CI run (fast_hot, 1.2 V range). Its worst mismatch sample reached
+    // 0.0377 % (tt, 2.4 V range).
+    parameter real RIPPLE_PP_PCT = 0.0046,
+
+    // ripple drawing step
+    parameter real RIPPLE_STEP_NS = 50.0
+) (
+    input  real        vdd,          // V
+    input  real        temp_c,       // C
+    input  logic [4:0] trim,
+    input  logic       range_sel,    // high selects 2.4 V
+    input  logic       clk,
+    output real        vref,         // V, chopped: static, residual and ripple
+    output real        vref_static   // V, mean of the two static clock phases
+);
+
+    localparam real REFERENCE_K = 300.15;
+    localparam real ZERO_C_K = 273.15;
+    localparam real VDD_NOMINAL_V = 3.3;
+    localparam int CENTRE_CODE = 16;
+
+    function automatic real law(input real temp_c, input real c0, input real c1, input real c2);
+        real x;
+        x = (temp_c + ZERO_C_K) / REFERENCE_K;
+        return c0 + c1 * x + c2 * x * $ln(x);
+    endfunction
+
+    // static value
+    real vbe1, dvbe, rptat_r3, vtrim, k_range, vos_buffer;
+
+    always @* begin
+        vbe1 = law(temp_c, VBE1_C0_V, VBE1_C1_V, VBE1_C2_V);
+        dvbe = law(temp_c, DVBE_C0_V, DVBE_C1_V, DVBE_C2_V);
+        rptat_r3 = RPTAT_R3_CODE16 + RPTAT_R3_STEP * (int'(trim) - CENTRE_CODE);
+        vtrim = vbe1 + rptat_r3 * dvbe + K_VDD * (vdd - VDD_NOMINAL_V);
+        k_range = range_sel ? K_RANGE_2V4 : K_RANGE_1V2;
+        vos_buffer = range_sel ? VOS_BUFFER_2V4_V : VOS_BUFFER_1V2_V;
+        vref_static = k_range * (vtrim + vos_buffer);
+    end
+
+    // clock half period, from the last two edges
+    realtime edge_time = 0.0;
+    realtime half_period = 0.0;
+    int edges = 0;
+
+    always @(clk) begin
+        if (edges > 0)
+            half_period = $realtime - edge_time;
+        edge_time = $realtime;
+        if (edges < 2)
+            edges = edges + 1;
+    end
+
+    // The triangle rises while clk is high and falls while it is low. It is drawn in steps of
+    // RIPPLE_STEP_NS, and it is zero until two edges have set the period and once the clock
+    // has stopped for a whole period.
+    bit refresh = 1'b0;
+    always #(RIPPLE_STEP_NS) refresh = !refresh;
+
+    real ripple, share;
+
+    always @(refresh or vref_static or k_range) begin
+        ripple = 0.0;
+        if (edges == 2 && half_period > 0.0 && $realtime - edge_time < 2.0 * half_period) begin
+            share = ($realtime - edge_time) / half_period;
+            if (share > 1.0)
+                share = 1.0;
+            ripple = RIPPLE_PP_PCT / 100.0 * vref_static * (clk ? share - 0.5 : 0.5 - share);
+        end
+        vref = vref_static + k_range * RESIDUAL_V + ripple;
+    end
+
+endmodule
