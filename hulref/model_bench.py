@@ -42,6 +42,8 @@ BUFFER_LEVELS = (1.18, 1.22)
 COMPARE_TEMPS = (-40.0, 27.0, 85.0)
 COMPARE_SUPPLIES = (3.0, 3.6)
 COMPARE_CODES = (0, 16, 31)
+# Between the law's own points, printed beside the rows
+BETWEEN_TEMPS = (-10.0, 55.0)
 
 # Long sweep (make model-sweep)
 SWEEP_TEMPS = tuple(float(temp) for temp in range(-40, 86, 5))
@@ -51,6 +53,10 @@ SWEEP_CODES = tuple(range(32))
 
 def comparison_points():
     return list(itertools.product(COMPARE_TEMPS, COMPARE_SUPPLIES, COMPARE_CODES, model.RANGES))
+
+
+def between_points():
+    return [(temp, FIT_VDD, model.CENTRE_CODE, 0) for temp in BETWEEN_TEMPS]
 
 
 def sweep_points():
@@ -153,18 +159,18 @@ def fit_buffer(buffer, bias):
     return gains, offsets
 
 
-def run(folder, header, netlist, sweep=False):
+def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUFFER_DECK, top_level=TOP_LEVEL):
     session = Session()
     try:
-        text = compose(TOP_DECK, header, netlist, TOP_LEVEL)
+        text = compose(top_deck, header, netlist, top_level)
         (folder / "model_top.sp").write_text(text)
         session.circuit(text.splitlines())
         top = TopDeck(session)
         vbe1, dvbe, ratio16, step, k_vdd = fit_core(top)
-        transistors = {point: top.static(*point)["vref"] for point in comparison_points()}
+        transistors = {point: top.static(*point)["vref"] for point in comparison_points() + between_points()}
         bias = top.static(FIT_TEMP, FIT_VDD, model.CENTRE_CODE, 0)["bias"]
 
-        text = compose(BUFFER_DECK, header, netlist, TOP_LEVEL)
+        text = compose(buffer_deck, header, netlist, top_level)
         (folder / "model_buffer.sp").write_text(text)
         session.circuit(text.splitlines())
         buffer = BufferDeck(session)
@@ -176,9 +182,13 @@ def run(folder, header, netlist, sweep=False):
     (folder / "model_fit.json").write_text(json.dumps(fit.parameters(), indent=2) + "\n")
 
     points = comparison_points()
-    records = model.run_icarus(fit, points, folder)
+    records = model.run_icarus(fit, points + between_points(), folder)
     rows = [(record["range_sel"], record["vref_static"], transistors[point]) for record, point in zip(records, points)]
     worst = model.worst_per_range(rows)
+    between = model.worst_difference(
+        [record["vref_static"] for record in records[len(points):]],
+        [transistors[point] for point in between_points()],
+    )
     lines = ["temp_c,vdd_v,code,range_sel,vref_model_v,vref_transistors_v,diff_mv"]
     for point, (range_sel, model_value, transistor_value) in zip(points, rows):
         temp, vdd, code, _ = point
@@ -191,6 +201,7 @@ def run(folder, header, netlist, sweep=False):
         model.run_icarus(fit, sweep_points(), folder, name="model_sweep")
 
     figures = [(f"vref_diff_{model.RANGE_NAMES[r]}_mv", worst[r] * 1e3) for r in model.RANGES]
+    figures.append(("vref_diff_between_mv", between * 1e3))
     figures += fit.figures()
     figures += [("ops", top.ops + buffer.ops), ("core_ok", 1)]
     return figures
@@ -199,11 +210,17 @@ def run(folder, header, netlist, sweep=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hulref.model_bench")
     parser.add_argument("--sweep", action="store_true", help="also run the model over the long sweep's grid")
+    parser.add_argument("--top-deck", default=str(TOP_DECK), help="deck of the whole circuit")
+    parser.add_argument("--buffer-deck", default=str(BUFFER_DECK), help="deck of the buffer and range divider")
+    parser.add_argument("--top", default=str(TOP_LEVEL), help="top-level netlist to include")
     args = parser.parse_args(argv)
 
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        figures = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), args.sweep)
+        figures = run(
+            folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), args.sweep,
+            Path(args.top_deck), Path(args.buffer_deck), Path(args.top),
+        )
     except CoreOff as error:
         print("core_ok = 0")
         print(f"hulref.model_bench: {error}, the run is void", file=sys.stderr)

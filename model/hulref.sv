@@ -12,27 +12,27 @@
 
 module hulref #(
     // VBE1(T)
-    parameter real VBE1_C0_V = 1.2,
-    parameter real VBE1_C1_V = -0.5,
-    parameter real VBE1_C2_V = 0.0,
+    parameter real VBE1_C0_V = 1.097891,
+    parameter real VBE1_C1_V = -0.3293157,
+    parameter real VBE1_C2_V = -0.1329747,
 
     // dVBE(T)
-    parameter real DVBE_C0_V = 0.0,
-    parameter real DVBE_C1_V = 0.0575,
-    parameter real DVBE_C2_V = 0.0,
+    parameter real DVBE_C0_V = 0.001879542,
+    parameter real DVBE_C1_V = 0.05614721,
+    parameter real DVBE_C2_V = 0.005953684,
 
     // RPTAT / R3, a straight line in the code
-    parameter real RPTAT_R3_CODE16 = 7.45,
-    parameter real RPTAT_R3_STEP = 0.0147,
+    parameter real RPTAT_R3_CODE16 = 7.442467,
+    parameter real RPTAT_R3_STEP = 0.0146111,
 
     // supply, in V per V
-    parameter real K_VDD = 0.0,
+    parameter real K_VDD = 0.0001284038,
 
     // buffer and range divider
-    parameter real K_RANGE_1V2 = 1.0,
-    parameter real K_RANGE_2V4 = 2.0,
-    parameter real VOS_BUFFER_1V2_V = 0.0,
-    parameter real VOS_BUFFER_2V4_V = 0.0,
+    parameter real K_RANGE_1V2 = 0.9999799,
+    parameter real K_RANGE_2V4 = 1.999898,
+    parameter real VOS_BUFFER_1V2_V = 5.090631e-05,
+    parameter real VOS_BUFFER_2V4_V = 4.953538e-05,
 
     // Chopped residual at VTRIM: the mean over 16 mismatch samples at tt, 1.2 V range, of the
     // CI run that the README reports (-0.02 mV at VREF)
