@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep clean
 
 # whole circuit at tt: chopped VREF at code 16, then the trim routine's code and VREF after trim in both ranges
 demo: layout
@@ -35,6 +35,11 @@ crossings: layout
 # residual offset at both ends of the stated clock duty, over mismatch, outside CI
 chopduty: layout
 	signoff run sweeps/chopduty.toml
+
+# the real-number model over every code, temperature and supply at each corner, tables in doc/
+model-sweep: layout
+	signoff run sweeps/model_sweep.toml -j 2
+	$(PYTHON) -m hulref.model_sweep
 
 # regenerate the trim string netlist
 trim-cell:

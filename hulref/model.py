@@ -186,6 +186,38 @@ def write_points(points, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+RECORD_FIELDS = ("temp_c", "vdd", "code", "range_sel", "vref_static", "vref", "vref_pp")
+
+
+def write_records(records, path):
+    lines = [",".join(RECORD_FIELDS)]
+    for record in records:
+        lines.append(",".join(f"{record[field]:.10g}" for field in RECORD_FIELDS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_records(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if not lines or tuple(lines[0].split(",")) != RECORD_FIELDS:
+        raise ModelError(f"{path} does not begin with the header {','.join(RECORD_FIELDS)}")
+    records = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(RECORD_FIELDS):
+            raise ModelError(f"{path} line {number}: {len(fields)} fields, expected {len(RECORD_FIELDS)}")
+        record = {name: _finite(text, f"{path} line {number}: {name}") for name, text in zip(RECORD_FIELDS, fields)}
+        record["code"] = int(record["code"])
+        record["range_sel"] = int(record["range_sel"])
+        records.append(record)
+    if not records:
+        raise ModelError(f"{path} holds no records")
+    return records
+
+
 # Icarus
 
 def parse_icarus(lines, points):

@@ -45,8 +45,8 @@ COMPARE_CODES = (0, 16, 31)
 # Between the law's own points, printed beside the rows
 BETWEEN_TEMPS = (-10.0, 55.0)
 
-# Long sweep (make model-sweep)
-SWEEP_TEMPS = tuple(float(temp) for temp in range(-40, 86, 5))
+# Long sweep (make model-sweep), 5 C steps and the trim temperature
+SWEEP_TEMPS = tuple(sorted({float(temp) for temp in range(-40, 86, 5)} | {FIT_TEMP}))
 SWEEP_SUPPLIES = (3.0, 3.3, 3.6)
 SWEEP_CODES = tuple(range(32))
 
@@ -198,7 +198,8 @@ def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUF
         )
     (folder / "model_compare.csv").write_text("\n".join(lines) + "\n")
     if sweep:
-        model.run_icarus(fit, sweep_points(), folder, name="model_sweep")
+        records = model.run_icarus(fit, sweep_points(), folder, name="model_sweep")
+        model.write_records(records, folder / "model_sweep.csv")
 
     figures = [(f"vref_diff_{model.RANGE_NAMES[r]}_mv", worst[r] * 1e3) for r in model.RANGES]
     figures.append(("vref_diff_between_mv", between * 1e3))
