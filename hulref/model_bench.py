@@ -159,6 +159,16 @@ def fit_buffer(buffer, bias):
     return gains, offsets
 
 
+def write_comparison(points, rows, path):
+    lines = ["temp_c,vdd_v,code,range_sel,vref_model_v,vref_transistors_v,diff_mv"]
+    for (temp, vdd, code, _), (range_sel, model_value, transistor_value) in zip(points, rows):
+        lines.append(
+            f"{temp:g},{vdd:g},{code},{range_sel},{model_value:.9f},{transistor_value:.9f},"
+            f"{(model_value - transistor_value) * 1e3:.4f}"
+        )
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUFFER_DECK, top_level=TOP_LEVEL):
     session = Session()
     try:
@@ -168,6 +178,7 @@ def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUF
         top = TopDeck(session)
         vbe1, dvbe, ratio16, step, k_vdd = fit_core(top)
         transistors = {point: top.static(*point)["vref"] for point in comparison_points() + between_points()}
+        # the buffer deck's bias, vdd - vbp, as the whole circuit sets it
         bias = top.static(FIT_TEMP, FIT_VDD, model.CENTRE_CODE, 0)["bias"]
 
         text = compose(buffer_deck, header, netlist, top_level)
@@ -178,6 +189,7 @@ def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUF
     finally:
         (folder / "run.log").write_text("\n".join(session.output) + "\n")
 
+    # model against transistors, static, residual left out of both
     fit = Fit(vbe1, dvbe, ratio16, step, k_vdd, gains, offsets)
     (folder / "model_fit.json").write_text(json.dumps(fit.parameters(), indent=2) + "\n")
 
@@ -189,14 +201,8 @@ def run(folder, header, netlist, sweep=False, top_deck=TOP_DECK, buffer_deck=BUF
         [record["vref_static"] for record in records[len(points):]],
         [transistors[point] for point in between_points()],
     )
-    lines = ["temp_c,vdd_v,code,range_sel,vref_model_v,vref_transistors_v,diff_mv"]
-    for point, (range_sel, model_value, transistor_value) in zip(points, rows):
-        temp, vdd, code, _ = point
-        lines.append(
-            f"{temp:g},{vdd:g},{code},{range_sel},{model_value:.9f},{transistor_value:.9f},"
-            f"{(model_value - transistor_value) * 1e3:.4f}"
-        )
-    (folder / "model_compare.csv").write_text("\n".join(lines) + "\n")
+    write_comparison(points, rows, folder / "model_compare.csv")
+
     if sweep:
         records = model.run_icarus(fit, sweep_points(), folder, name="model_sweep")
         model.write_records(records, folder / "model_sweep.csv")

@@ -1,12 +1,11 @@
-// Real-number model of hulref. The static output follows the circuit's own equations:
-// VREF = k_range (VTRIM + Vos_buffer), with VTRIM = VBE1(T) + (RPTAT(code) / R3) dVBE(T)
-// + k_vdd (vdd - 3.3 V). The output vref adds the chopped residual and a triangle ripple at
-// the clock frequency, while vref_static leaves both out.
+// Real-number model of hulref. vref_static follows the circuit's equations, VREF = k_range
+// (VTRIM + Vos_buffer) with VTRIM = VBE1(T) + (RPTAT(code) / R3) dVBE(T) + k_vdd (vdd - 3.3 V),
+// and vref adds the chopped residual and a triangle ripple at the clock frequency.
+// VBE1 and dVBE both follow V(T) = c0 + c1 x + c2 x ln(x), x = T / 300.15 K, through -40, 27
+// and 85 C, because dVBE is not PTAT in this kit.
 //
-// VBE1 and dVBE follow the same law, V(T) = c0 + c1 x + c2 x ln(x) with x = T / 300.15 K,
-// fitted through -40, 27 and 85 C. dVBE is not PTAT in this kit, so it needs the curvature
-// term as much as VBE1 does. The defaults are the model bench's fit at tt (schematic leaves,
-// extracted core); `python3 -m hulref.model_bench` prints the same fit for any corner.
+// The defaults are the model bench's fit at tt, extracted core and schematic leaves
+// (signoff sim signoff/hulref.toml model --corner tt --samples 0).
 
 `timescale 1ns / 1ps
 
@@ -25,7 +24,7 @@ module hulref #(
     parameter real RPTAT_R3_CODE16 = 7.442467,
     parameter real RPTAT_R3_STEP = 0.0146111,
 
-    // supply, in V per V
+    // supply, V per V
     parameter real K_VDD = 0.0001284038,
 
     // buffer and range divider
@@ -34,8 +33,8 @@ module hulref #(
     parameter real VOS_BUFFER_1V2_V = 5.090631e-05,
     parameter real VOS_BUFFER_2V4_V = 4.953538e-05,
 
-    // Chopped residual at VTRIM: the mean over 16 mismatch samples at tt, 1.2 V range, of the
-    // CI run that the README reports (-0.02 mV at VREF)
+    // Chopped residual at VTRIM: -0.02 mV at VREF, the mean over 16 mismatch samples at tt in
+    // the 1.2 V range, from the CI run under Results in the hulref read-me
     parameter real RESIDUAL_V = -0.02e-3,
 
     // Ripple in % of VREF, peak-to-peak over whole clock periods: the worst corner without

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hulref import model
+from hulref import model, model_sweep, trim
 from hulref.model import Fit, ModelError
 from hulref.model_bench import BenchError, StaticDeck
 from hulref.ngspice import NgspiceError, Session
@@ -271,3 +271,48 @@ def test_model_bench_without_icarus(tmp_path):
     result = run_model_bench(tmp_path, path=str(bin_folder))
     assert result.returncode != 0
     assert "iverilog" in result.stderr
+
+
+# Sweep records
+
+def synthetic_records(fit):
+    records = []
+    for temp_c in (-40.0, 27.0, 85.0):
+        for vdd in (3.0, 3.3, 3.6):
+            for code in range(32):
+                for range_sel in (0, 1):
+                    static = fit.vref_static(temp_c, vdd, code, range_sel)
+                    records.append({
+                        "temp_c": temp_c, "vdd": vdd, "code": code, "range_sel": range_sel,
+                        "vref_static": static, "vref": static, "vref_pp": 0.0,
+                    })
+    return records
+
+
+def test_records_round_trip(tmp_path):
+    records = synthetic_records(synthetic_fit())
+    model.write_records(records, tmp_path / "records.csv")
+    again = model.read_records(tmp_path / "records.csv")
+    assert len(again) == len(records)
+    assert again[5] == pytest.approx(records[5], rel=1e-9)
+    text = (tmp_path / "records.csv").read_text().replace("\n27,3.3,16,0,", "\n27,3.3,16,zero,", 1)
+    (tmp_path / "garbled.csv").write_text(text)
+    with pytest.raises(ModelError):
+        model.read_records(tmp_path / "garbled.csv")
+
+
+def test_sweep_summary_uses_the_product_trim():
+    fit = synthetic_fit()
+    records = synthetic_records(fit)
+    reading, code, clamped, rows = model_sweep.summarise(records)
+    assert reading == pytest.approx(fit.vref_static(27.0, 3.3, 16, 0), abs=1e-12)
+    assert (code, clamped) == trim.trim_code(reading)
+    assert [row["range_sel"] for row in rows] == [0, 1]
+    trimmed = [fit.vref_static(t, v, code, 0) for t in (-40.0, 27.0, 85.0) for v in (3.0, 3.3, 3.6)]
+    assert rows[0]["trimmed_high"] == pytest.approx((max(trimmed) - 1.2) / 1.2 * 100, abs=1e-9)
+    assert rows[0]["trimmed_low"] == pytest.approx((min(trimmed) - 1.2) / 1.2 * 100, abs=1e-9)
+
+
+def test_sweep_corners_are_the_specification_corners():
+    corners = model_sweep.check_corners()
+    assert [corner["name"] for corner in corners] == ["tt", "slow_cold", "fast_hot"]
