@@ -34,7 +34,7 @@ module hulref #(
     parameter real VOS_BUFFER_2V4_V = 4.953538e-05,
 
     // Chopped residual at VTRIM: -0.02 mV at VREF, the mean over 16 mismatch samples at tt in
-    // the 1.2 V range, from the CI run under Results in the hulref read-me
+    // the 1.2 V range, from the last CI run (hulref, section Results)
     parameter real RESIDUAL_V = -0.02e-3,
 
     // Ripple in % of VREF, peak-to-peak over whole clock periods: the worst corner without
