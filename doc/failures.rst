@@ -180,3 +180,15 @@ sample at +1.14 mV reads +0.41 mV. A smaller mirror (W=8 on half the degeneratio
 (-0.42 to +0.26 mV over the 12 samples that were run before it was stopped). The sink drains
 stay inside their windows (0.652 V at slow_cold, 1.103 V at fast_hot), although at slow_cold a
 sink has only 0.16 V from drain to source. Which capacitance carries the charge was not traced further.
+
+Supply sensitivity at 85 C and 3.0 V
+------------------------------------
+The model bench fits k_vdd at 27 C, where VREF moves by 0.12 to 0.16 mV/V with the supply. At
+85 C it moves by 1.5 to 2.7 mV/V over the three corners (code 16, 1.2 V range), and at tt VREF
+is 1.05 mV lower at 3.0 V than at 3.3 V. At 85 C and 3.0 V the pass gate sits at 1.229 V, the
+amplifier loses gain, and the error between a and b grows from 0.011 mV at 3.3 V to 0.117 mV,
+which the core's offset gain of about 9.6 turns into about 1 mV at VTRIM (one tt operating
+point outside signoff, extracted core). No row fails on it, and it is the largest part of the
+model's difference at every corner (3.09 mV of 4 mV at fast_hot, 2.4 V range). k_vdd was not
+made to depend on temperature, because its fit points would then be the comparison points. The
+fix is more headroom at the amplifier output at low supply and hot, and it has not been made.
