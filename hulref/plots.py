@@ -148,7 +148,8 @@ def plot_startup(root, path):
         axes.axvline(crossing_ms + settle_ms, color="tab:blue", linewidth=0.6, linestyle="--")
         axes.set_xlim(0, crossing_ms + max(0.4, 2 * settle_ms))
         axes.set_xlabel("time (ms)")
-        axes.set_title(f"{ramp * 1e6:g} us ramp, settled {settle_ms:.3f} ms after 3.0 V", fontsize=9)
+        ramp_text = f"{ramp * 1e3:g} ms" if ramp >= 1e-3 else f"{ramp * 1e6:g} us"
+        axes.set_title(f"{ramp_text} ramp, settled {settle_ms:.3f} ms after 3.0 V", fontsize=9)
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("V")
     panels[0].legend(fontsize=7, loc="center right")
@@ -171,7 +172,7 @@ def plot_ripple(root, path):
     upper.plot(time_us, (data["v(vref)"][keep] - average) * 1e3, linewidth=0.8)
     upper.set_ylabel("VREF - average (mV)")
     upper.set_title(
-        f"Ripple, tt, 2.4 V range, 100 pF: {ripple_pct * average * 10:.2f} mV p-p ({ripple_pct:.4f} %), "
+        f"Ripple, tt, 2.4 V range, 100 pF: {ripple_pct * average * 10:.3f} mV p-p ({ripple_pct:.4f} %), "
         f"average {average:.4f} V",
         fontsize=9,
     )
