@@ -1,0 +1,623 @@
+hulref datasheet
+================
+
+hulref is a chopper-stabilised CMOS bandgap reference for a 3.3 V microcontroller on SKY130. It
+delivers a buffered 1.2 V or 2.4 V reference (VREF) into up to 100 pF for the chip's ADC and
+comparators, from a supply of 3.0 to 3.6 V over -40 to 85 C. A Kuijk core on pnp_05v5 substrate
+diodes (1:8) is regulated by a folded-cascode amplifier whose input pair, folding sinks and
+mirror sit between an input and an output chopper, so their offset does not reach VREF. A 5-bit
+tap on the PTAT resistor is set once per part from one measurement at 27 C, and a two-stage
+buffer copies the tap (1.2 V range) or doubles it (2.4 V range).
+
+Every figure below comes from ngspice on the kit's transistor models, with the drawn
+hulref_core extracted from its layout (capacitance only) and the other seven leaves as
+schematics with estimated wire loads. None comes from the real-number model, which is not built
+yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 50
+
+   * - pin
+     - direction
+     - domain
+     - description
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - supply
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+   * - clk
+     - input
+     - vdd, 200 kHz
+     - chopper clock, duty 50 +/- 0.5 %
+   * - trim0 to trim4
+     - input
+     - vdd, static
+     - trim code, trim0 is the LSB, code 16 is the centre
+   * - range_sel
+     - input
+     - vdd, static
+     - low selects 1.2 V, high selects 2.4 V
+   * - vref
+     - output
+     - 1.2 or 2.4 V
+     - buffered reference, up to 100 pF, no DC load
+
+The trim and range pins are static CMOS levels at vdd or vss. They were simulated only as
+static levels, never while changing.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 9 24
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+     - note
+   * - supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - clk frequency
+     -
+     - 200
+     -
+     - kHz
+     - the only frequency simulated
+   * - clk duty
+     - 49.5
+     - 50
+     - 50.5
+     - %
+     - see Clock
+   * - clk source
+     -
+     -
+     -
+     -
+     - full vdd swing, 10 ns edges, through 1 kohm into 2 pF in every testbench
+   * - load capacitance on vref
+     -
+     - 100
+     - 100
+     - pF
+     - every row was simulated with 100 pF
+   * - DC load on vref
+     -
+     - 0
+     -
+     - uA
+     - see Load regulation
+
+The corners of the sign-off are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and
+capacitors high) and fast_hot (ff, 3.6 V, 85 C, resistors and capacitors low). The trim bench
+sweeps 3.0, 3.3 and 3.6 V and -40 to 85 C at each of them.
+
+Characteristics
+---------------
+
+Min and max are taken over the three corners, both ranges and the mismatch samples that each
+row asks for. Where only one side is limited, the run gives only the worst figure on that side.
+Typical is tt without mismatch. The margin is the distance from the worst figure to the
+specification's limit, and a negative margin is a miss. The last column names the run in the
+table of runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 9 8 8 10 8 6
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - margin
+     - run
+   * - output error after one trim at 27 C
+     - both ranges, 3.0 to 3.6 V, -40 to 85 C, 24 mismatch samples
+     -
+     - 0.259 / 0.263
+     - 0.609
+     - %
+     - at most 1
+     - 0.391
+     - CI, T
+   * - box-method coefficient after trim
+     - tt, 1.2 V range, -40 to 85 C
+     -
+     - 15.0
+     -
+     - ppm/C
+     - at most 40
+     - 25.0
+     - CI, P
+   * - box-method coefficient, mismatch (stretch)
+     - tt, 1.2 V range, 24 samples
+     -
+     -
+     - 30.2
+     - ppm/C
+     - at most 60
+     - 29.8
+     - CI
+   * - VREF at code 16, chopped, untrimmed
+     - both ranges, every corner
+     - -0.183
+     - 0.033 / 0.030
+     - 0.249
+     - %
+     - -2 to 2 (tt -1 to 1)
+     - 1.75
+     - CI, K
+   * - residual offset at VREF, chopped, 3 sigma
+     - tt, 1.2 V range, 16 samples
+     - -0.457
+     -
+     -
+     - mV
+     - -1 to 1
+     - 0.543
+     - CI
+   * - residual offset at VREF, chopped, worst sample
+     - tt, 1.2 V range, 16 samples
+     -
+     -
+     - 0.414
+     - mV
+     - -1 to 1
+     - 0.586
+     - CI
+   * - residual offset at VREF, chopped, corners
+     - 1.2 V range, no mismatch
+     - -0.074
+     - -0.050
+     -
+     - mV
+     - -1 to 1
+     - 0.926
+     - CI, H
+   * - unchopped offset at VREF, 3 sigma (stretch)
+     - tt, 1.2 V range, 16 samples
+     -
+     -
+     - 31.8
+     - mV
+     - -1 to 1
+     - -30.8
+     - CI
+   * - residual offset at clk duty 49.5 and 50.5 %
+     - tt, 1.2 V range, 4 samples
+     - -0.305
+     -
+     -
+     - mV
+     - -1 to 1
+     - 0.695
+     - D
+   * - ripple at VREF, peak to peak
+     - both ranges, 100 pF, 16 samples
+     -
+     - 0.0039 / 0.0023
+     - 0.0377
+     - % of VREF
+     - at most 0.15
+     - 0.112
+     - CI, H
+   * - supply rejection at 1 kHz
+     - both ranges
+     - 52.2
+     - 59.8 / 53.8
+     - 61.1
+     - dB
+     - at least 45
+     - 7.16
+     - CI, K
+   * - start-up to 0.1 % of final average
+     - ramps of 10 us and 1 ms, both ranges
+     -
+     - 0.200 / 0.049
+     - 0.237
+     - ms
+     - at most 1
+     - 0.763
+     - CI, P
+   * - supply current
+     - tt, 3.3 V, no DC load
+     -
+     - 69.7 / 67.5
+     -
+     - uA
+     - at most 120
+     - 50.3
+     - CI, K
+   * - output noise 10 Hz to 100 kHz, estimate (stretch)
+     - 1.2 V range, static phases
+     - 70.8
+     - 83.3
+     - 95.3
+     - uVrms
+     - at most 50
+     - -45.3
+     - CI, K
+   * - trim step
+     - every corner
+     - 0.195
+     - 0.196
+     - 0.198
+     - % of RPTAT
+     - at most 0.2
+     - 0.0021
+     - CI, K
+   * - trim span below and above code 16
+     - every corner
+     - 3.026
+     - 3.046
+     - 3.070
+     - % of RPTAT
+     - at least 3
+     - 0.026
+     - CI, K
+   * - core loop phase margin
+     - both static phases
+     - 80.9
+     - 80.9
+     - 81.2
+     - deg
+     - at least 45
+     - 35.9
+     - CI, K
+   * - core loop gain margin
+     - both static phases
+     - 40.0
+     - 40.3
+     - 40.5
+     - dB
+     - at least 10
+     - 30.0
+     - CI, K
+   * - buffer phase margin, 100 pF
+     - both ranges
+     - 58.6
+     - 81.5 / 62.5
+     - 86.4
+     - deg
+     - at least 45
+     - 13.6
+     - CI, K
+   * - buffer gain margin, 100 pF
+     - both ranges
+     - 19.2
+     - 33.4 / 20.3
+     - 33.5
+     - dB
+     - at least 10
+     - 9.2
+     - CI, K
+   * - model against transistors on VREF
+     - 1.2 V and 2.4 V ranges
+     -
+     -
+     -
+     - mV
+     - at most 2 and 4
+     -
+     - not run
+
+Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
+except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
+typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
+temperature). The worst ripple, 0.0377 %, is 0.90 mV in the 2.4 V range, against 3.6 mV
+allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
+stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
+Noise and Clock. The model's rows stand open until the model is built.
+
+The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 283 to
+482 kHz (run K).
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - run
+     - command
+     - view
+   * - CI
+     - ``signoff run`` of each configuration in signoff/, as .ci/run makes it on a clean clone
+       (the README's Results table, which gives each worst figure with its place)
+     - extracted core, other leaves schematic
+   * - K
+     - ``signoff sim signoff/hulref.toml func psrr iq noise codes coreloop bufloop --samples 0 -j 2``
+     - extracted core, other leaves schematic
+   * - H
+     - ``signoff sim signoff/hulref.toml chop --samples 0 -j 2``
+     - extracted core, other leaves schematic
+   * - T
+     - ``signoff sim signoff/hulref.toml trim --corner tt --samples 0 --at range_sel=0,1``
+     - extracted core, other leaves schematic
+   * - P
+     - ``make plots``, that is ``signoff run -j 2 sweeps/plots.toml`` (ended SIGNOFF PASS)
+       and ``python3 -m hulref.plots``
+     - extracted core, other leaves schematic
+   * - D
+     - ``make chopduty`` (``signoff run sweeps/chopduty.toml``, as the README records it)
+     - extracted core, other leaves schematic
+
+Runs K, H, T and P were made on the circuit as committed with this datasheet, and gave the CI
+figures exactly where they overlap (supply rejection, supply current, noise, trim step and
+span, both loops, VREF at code 16 and the coefficient at tt).
+
+Trim procedure
+--------------
+
+Every part is trimmed once, at 27 C and 3.3 V, in the 1.2 V range:
+
+1. Set range_sel low and the trim code to 16 (trim4 high, trim0 to trim3 low), run clk, and
+   measure VREF averaged over whole clock periods.
+2. Pass the reading in volts to the trim routine, ``python3 -m hulref.trim VREF16``. It prints
+   the code and whether it was clamped.
+3. Write the code to trim0 to trim4. The same code serves both ranges, because the buffer only
+   doubles the same tap voltage in the 2.4 V range.
+
+A worked example at tt from run T: code 16 reads 1.20046 V (static phases averaged),
+``python3 -m hulref.trim 1.20046`` prints ``code = 15`` and ``clamped = 0``, and with code 15
+VREF at 27 C and 3.3 V is 1.19962 V in the 1.2 V range and 2.39916 V in the 2.4 V range. Over
+3.0 to 3.6 V and -40 to 85 C the trimmed part then stays within 0.259 % (1.2 V) and 0.263 %
+(2.4 V) of nominal.
+
+A reading from 1.18725 to 1.21446 V gives a code inside the range. Beyond that the routine
+returns the end code (0 for a high reading, 31 for a low one) and prints ``clamped = 1``, and
+the part keeps whatever error lies beyond the trim's reach. A reading outside 0.9 to 1.5 V, or
+one that is not a number, is refused with an error and exit status 2 and no code, because such
+a part is not working.
+
+One code moves VREF by 0.848 mV in the 1.2 V range and by 1.696 mV, twice that, in the 2.4 V
+range (run P, tt, 27 C, 3.3 V, static phases averaged). The 31 steps of each range agree
+within 0.3 uV. At tt, code 0 gives 1.1869 V and code 31 gives 1.2132 V, so the reach is
+-13.6 mV and +12.7 mV about code 16.
+
+Clock
+-----
+
+clk is a 200 kHz CMOS clock with a duty of 50 +/- 0.5 %. The phases follow the level of clk,
+so a duty D moves the chopped VREF by about (2D - 1) times the unchopped offset at VREF. At the
+ends of the stated duty that is 1 % of the unchopped offset, about 0.32 mV at its 3-sigma value
+of 31.8 mV. ``make chopduty`` runs both ends over four mismatch samples, and its worst residual
+offset is -0.305 mV at 50.5 % (sample 3), against 1 mV.
+
+Clock stopped
+-------------
+
+This section covers what VREF does when clk stops high or low, and how it returns to the
+chopped average once clk runs again.
+
+Load regulation
+---------------
+
+This section covers the change of VREF with a DC load current drawn from vref in both ranges.
+
+Start-up and restart
+--------------------
+
+This section covers power-up and a supply dip with recovery, beyond the start-up row in the
+characteristics table, which times both ramps at every corner in both ranges.
+
+Noise
+-----
+
+The noise figures are estimates from ngspice's .noise in each static phase, since ngspice has
+no periodic noise analysis. They cannot show the chopper, which moves the flicker noise of the
+devices between the choppers up to 200 kHz, where the loop and the ripple filter remove it.
+Over the corners the estimate is 70.8 to 95.3 uVrms from 10 Hz to 100 kHz in the 1.2 V range,
+against the stretch limit of 50 uVrms.
+
+To see how much of it the chopper takes away, benches/plot_noise.sp prints every device's
+contribution in both static phases at tt (run P, bench plot_noise), and hulref/plot_noise.py
+adds them up by block, in power, averaged over the phases. The total is 83.3 uVrms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 18 22
+
+   * - group
+     - chopped
+     - flicker (uVrms)
+     - thermal and shot (uVrms)
+   * - input pair
+     - yes
+     - 22.5
+     - 49.4
+   * - folding sinks
+     - yes
+     - 13.1
+     - 12.6
+   * - mirror
+     - yes
+     - 3.1
+     - 9.8
+   * - sink degeneration resistors
+     - yes
+     - 0
+     - 32.8
+   * - mirror degeneration resistors
+     - yes
+     - 0
+     - 27.9
+   * - buffer
+     - no
+     - 20.3
+     - 15.6
+   * - core resistors
+     - no
+     - 0
+     - 23.0
+   * - core PNPs
+     - no
+     - 7.6
+     - 13.2
+   * - bias and pass device
+     - no
+     - 6.5
+     - 11.4
+   * - amplifier cascodes, tail, output chopper and filter
+     - no
+     - 2.3
+     - 8.0
+   * - trim string and selector
+     - no
+     - 0
+     - 5.0
+   * - input chopper switches
+     - no
+     - 0
+     - 4.7
+   * - range divider
+     - no
+     - 0
+     - 1.3
+
+The flicker noise that chopping removes, that of the input pair, sinks and mirror, is
+26.2 uVrms. The flicker outside the choppers (buffer, PNPs, pass device and bias) is 22.7 uVrms,
+and the white noise is 67.5 uVrms between the choppers and 34.4 uVrms outside them. Taking the
+chopped flicker out leaves an estimate of 79.1 uVrms at tt, so the chopper alone will not bring
+the figure to 50 uVrms. Most of the noise is the white noise of the amplifier, with its input
+pair at 1 uA and its 334 and 445 kohm degeneration resistors, followed by the core resistors and
+the buffer's flicker noise.
+
+The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise, which ngspice prints as nan.
+In this run 31 such sources (the phase generator's switched-on devices and two of the trim
+selector's) are left out of the groups, and together they change the total by less than
+0.001 uVrms.
+
+Area
+----
+
+hulref_core is drawn at 160.21 x 70.56 um, 11,304 um2, as signoff measures it from the layout.
+The other blocks are not drawn yet, so the whole IP's area is an estimate. ``python3 -m
+hulref.area`` sums the device areas in each leaf netlist: W x L of every MOS, the body W x L of
+every res_high_po, W x L of every MIM capacitor and the 3.98 um square cell of every PNP. The
+drawn core is 3.61 times its own device area of 3,131 um2, and we take that factor for wiring
+and spacing everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 12 14
+
+   * - block
+     - MOS
+     - resistors
+     - capacitors
+     - PNPs
+     - sum (um2)
+   * - hulref_core
+     - 513
+     - 2,222
+     - 0
+     - 396
+     - 3,131
+   * - hulref_ota
+     - 2,320
+     - 9,853
+     - 7,400
+     - 0
+     - 19,573
+   * - hulref_buffer
+     - 1,022
+     - 102
+     - 5,962
+     - 0
+     - 7,086
+   * - hulref_bias
+     - 900
+     - 5,830
+     - 0
+     - 0
+     - 6,730
+   * - hulref_range
+     - 5
+     - 2,782
+     - 0
+     - 0
+     - 2,787
+   * - hulref_trim
+     - 67
+     - 838
+     - 0
+     - 0
+     - 905
+   * - hulref_phase
+     - 173
+     - 0
+     - 0
+     - 0
+     - 173
+   * - hulref_startup
+     - 62
+     - 0
+     - 0
+     - 0
+     - 62
+   * - all
+     - 5,062
+     - 21,628
+     - 13,362
+     - 396
+     - 40,448
+
+The estimate for the whole IP is 40,448 um2 x 3.61, about 146,000 um2 (0.15 mm2). It is likely
+high, because the MIM capacitors (a third of the device area) can be placed over other devices
+and need little spacing, while the core's factor includes its dummy PNPs and guard rings.
+
+Curves
+------
+
+.. figure:: hulref_vref_temperature.png
+
+   Trimmed VREF against temperature at tt, slow_cold and fast_hot, at 3.0, 3.3 and 3.6 V, in
+   the 1.2 V range. Each corner is trimmed as a part would be (code 16 read at 27 C and 3.3 V,
+   then the trim routine) and the static phases are averaged. Made by ``make plots`` (bench
+   plot_temp), extracted core with the other leaves as schematics.
+
+.. figure:: hulref_vref_codes.png
+
+   VREF against trim code in both ranges at tt, 27 C and 3.3 V, static phases averaged. Made
+   by ``make plots`` (bench plot_codes), extracted core with the other leaves as schematics.
+
+.. figure:: hulref_startup.png
+
+   Start-up at tt in the 1.2 V range with 100 pF, for supply ramps of 10 us and 1 ms. The dotted
+   line marks the supply crossing 3.0 V and the dashed line the time at which VREF stays within
+   0.1 % of its final average. Made by ``make plots`` (bench plot_startup), extracted core with
+   the other leaves as schematics.
+
+.. figure:: hulref_ripple.png
+
+   The last four clock periods of VREF at tt in the 2.4 V range with 100 pF, from a transient
+   that starts at the mean of the static phases and runs 200 us. Made by ``make plots`` (bench
+   plot_ripple), extracted core with the other leaves as schematics.
+
+.. figure:: hulref_core_layout.png
+
+   hulref_core as drawn, 160.21 x 70.56 um. Made by ``make layout-plot`` from the layout
+   written by ``make layout``.
