@@ -5,9 +5,10 @@ hulref is a chopper-stabilised CMOS bandgap reference for a 3.3 V microcontrolle
 delivers a buffered 1.2 V or 2.4 V reference (VREF) into up to 100 pF for the chip's ADC and
 comparators, from a supply of 3.0 to 3.6 V over -40 to 85 C. A Kuijk core on pnp_05v5 substrate
 diodes (1:8) is regulated by a folded-cascode amplifier whose input pair, folding sinks and
-mirror sit between an input and an output chopper, so their offset does not reach VREF. A 5-bit
-tap on the PTAT resistor is set once per part from one measurement at 27 C, and a two-stage
-buffer copies the tap (1.2 V range) or doubles it (2.4 V range).
+mirror sit between an input and an output chopper, so their offset reaches VREF only as a small
+residual and a ripple. A 5-bit tap on the PTAT resistor is set once per part from one
+measurement at 27 C, and a two-stage buffer copies the tap (1.2 V range) or doubles it (2.4 V
+range).
 
 Every figure below comes from ngspice on the kit's transistor models, with the drawn
 hulref_core extracted from its layout (capacitance only) and the other seven leaves as
@@ -117,8 +118,8 @@ Characteristics
 ---------------
 
 Min and max are taken over the three corners, both ranges and the mismatch samples that each
-row asks for. Where only one side is limited, the run gives only the worst figure on that side.
-Typical is tt without mismatch. The margin is the distance from the worst figure to the
+row asks for. Where only one side is limited and no run covered the other, only the worst side
+is given. Typical is tt without mismatch. The margin is the distance from the worst figure to the
 specification's limit, and a negative margin is a miss. The last column names the run in the
 table of runs below.
 
@@ -162,7 +163,7 @@ table of runs below.
      - at most 60
      - 29.8
      - CI
-   * - VREF at code 16, chopped, untrimmed
+   * - VREF error at code 16, chopped, untrimmed
      - both ranges, every corner
      - -0.183
      - 0.033 / 0.030
@@ -354,14 +355,15 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
      - ``signoff sim signoff/hulref.toml chop --samples 0 -j 2``
      - extracted core, other leaves schematic
    * - T
-     - ``signoff sim signoff/hulref.toml trim --corner tt --samples 0 --at range_sel=0,1``
+     - ``signoff sim signoff/hulref.toml trim --corner tt --samples 0 --at range_sel=0,1 -j 2``
      - extracted core, other leaves schematic
    * - P
      - ``make plots``, that is ``signoff run -j 2 sweeps/plots.toml`` (ended SIGNOFF PASS)
        and ``python3 -m hulref.plots``
      - extracted core, other leaves schematic
    * - D
-     - ``make chopduty`` (``signoff run sweeps/chopduty.toml``, as the README records it)
+     - ``make chopduty`` (``signoff run sweeps/chopduty.toml``), not rerun here, with the figure
+       that the README records
      - extracted core, other leaves schematic
 
 Runs K, H, T and P were made on the circuit as committed with this datasheet, and gave the CI
@@ -428,7 +430,7 @@ Noise
 
 The noise figures are estimates from ngspice's .noise in each static phase, since ngspice has
 no periodic noise analysis. They cannot show the chopper, which moves the flicker noise of the
-devices between the choppers up to 200 kHz, where the loop and the ripple filter remove it.
+devices between the choppers up to 200 kHz, where the ripple filter and the loop attenuate it.
 Over the corners the estimate is 70.8 to 95.3 uVrms from 10 Hz to 100 kHz in the 1.2 V range,
 against the stretch limit of 50 uVrms.
 
