@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep plots clean
 
 # whole circuit at tt: chopped VREF at code 16, then the trim routine's code and VREF after trim in both ranges
 demo: layout
@@ -40,6 +40,11 @@ chopduty: layout
 model-sweep: layout
 	signoff run sweeps/model_sweep.toml -j 2
 	$(PYTHON) -m hulref.model_sweep
+
+# datasheet curves: the sweeps of sweeps/plots.toml, then the PNGs in doc/, outside CI
+plots: layout
+	signoff run -j 2 sweeps/plots.toml
+	$(PYTHON) -m hulref.plots
 
 # regenerate the trim string netlist
 trim-cell:
