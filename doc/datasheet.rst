@@ -12,8 +12,8 @@ range).
 
 Every figure below comes from ngspice on the kit's transistor models, with the drawn
 hulref_core extracted from its layout (capacitance only) and the other seven leaves as
-schematics with estimated wire loads. None comes from the real-number model, which is not built
-yet.
+schematics with estimated wire loads. The model rows compare the real-number model with that
+same circuit.
 
 Pins
 ----
@@ -316,15 +316,15 @@ table of runs below.
      - at least 10
      - 9.2
      - CI, K
-   * - model against transistors on VREF
-     - 1.2 V and 2.4 V ranges
+   * - model against transistors on VREF, largest difference
+     - -40, 27 and 85 C, 3.0 and 3.6 V, codes 0, 16 and 31
      -
-     -
-     -
+     - 1.02 / 2.07
+     - 1.53 / 3.09
      - mV
-     - at most 2 and 4
-     -
-     - not run
+     - at most 2 / 4
+     - 0.47 / 0.91
+     - M
 
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
 except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
@@ -332,7 +332,7 @@ typical output error is the trim bench's own figure at tt (trimmed to code 15, o
 temperature). The worst ripple, 0.0377 %, is 0.90 mV in the 2.4 V range, against 3.6 mV
 allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
 stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
-Noise and Clock. The model's rows stand open until the model is built.
+Noise and Clock.
 
 The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 283 to
 482 kHz (run K).
@@ -361,6 +361,10 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
      - ``make plots``, that is ``signoff run -j 2 sweeps/plots.toml`` (ended SIGNOFF PASS)
        and ``python3 -m hulref.plots``
      - extracted core, other leaves schematic
+   * - M
+     - ``signoff sim signoff/hulref.toml model --corner CORNER --samples 0`` at tt, slow_cold and
+       fast_hot
+     - model against extracted core, other leaves schematic
    * - D
      - ``make chopduty`` (``signoff run sweeps/chopduty.toml``), not rerun here, with the figure
        that the README records
