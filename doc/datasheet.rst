@@ -595,6 +595,30 @@ The estimate for the whole IP is 40,448 um2 x 3.61, about 146,000 um2 (0.15 mm2)
 high, because the MIM capacitors (a third of the device area) can be placed over other devices
 and need little spacing, while the core's factor includes its dummy PNPs and guard rings.
 
+Model
+-----
+
+model/hulref.sv is a real-number SystemVerilog model of VREF for the chip's mixed-signal
+simulations. It computes VREF = k_range (VTRIM + Vos_buffer) with VTRIM = VBE1(T) +
+(RPTAT(code) / R3) dVBE(T) + k_vdd (vdd - 3.3 V), and adds the chopped residual and a triangle
+ripple at the clock frequency. VBE1 and dVBE both follow V(T) = c0 + c1 x + c2 x ln x with
+x = T / 300.15 K, through their values at -40, 27 and 85 C, because dVBE is not PTAT in this
+kit. Its inputs are vdd and temperature as reals, the trim code, range_sel and clk, and its
+outputs are vref and vref_static, the mean of the two static phases without residual and
+ripple. The defaults are the tt fit. The residual (-0.02 mV at VREF) is the mean of 16 mismatch
+samples at tt in CI, and the ripple (0.0046 % peak to peak) is the worst corner without mismatch
+in the same run.
+
+The model bench fits the parameters at each corner from static-phase operating points of the
+whole circuit and of the buffer with its range divider, runs the model in Icarus at -40, 27 and
+85 C, 3.0 and 3.6 V, codes 0, 16 and 31 in both ranges, and compares vref_static with the
+transistors' static phases averaged. The largest difference is 1.53 mV in the 1.2 V range and
+3.09 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (run M). The model does
+not follow the loss of amplifier gain at 85 C and 3.0 V, where VREF moves by 1.5 to 2.7 mV/V
+with the supply against 0.12 to 0.16 mV/V at 27 C, because k_vdd is fitted at 27 C.
+``make model-sweep`` runs the fitted model over every code, -40 to 85 C in 5 C steps, three
+supplies and both ranges at each corner, and writes doc/model_sweep.rst.
+
 Curves
 ------
 
