@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty characterise clean
 
 # whole circuit at tt: chopped VREF at code 16, then the trim routine's code and VREF after trim in both ranges
 demo: layout
@@ -35,6 +35,10 @@ crossings: layout
 # residual offset at both ends of the stated clock duty, over mismatch, outside CI
 chopduty: layout
 	signoff run sweeps/chopduty.toml
+
+# clock stop, DC load, load step and supply-dip restart for the datasheet, outside CI
+characterise: layout
+	signoff run sweeps/characterise.toml -j 3
 
 # regenerate the trim string netlist
 trim-cell:

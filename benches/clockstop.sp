@@ -13,7 +13,7 @@ Vrs range_sel 0 {vdd*range_sel}
 * Clock source with its real impedance, held at clk_hold (0 or 1) from the stop on.
 * The stop falls in the middle of a half period at the held level, so the
 * hand-over makes no edge of its own.
-.param stop_time = {150u + 1.25u + 2.5u*(1 - clk_hold)}
+.param stop_time = {250u + 1.25u + 2.5u*(1 - clk_hold)}
 Vchop chop 0 PULSE(0 {vdd} 0 10n 10n {2.5u-10n} 5u)
 Vrun run 0 PWL(0 1 {stop_time} 1 {stop_time + 10n} 0)
 Bclk clksrc 0 V=v(chop)*v(run) + {vdd*clk_hold}*(1 - v(run))

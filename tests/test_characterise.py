@@ -27,7 +27,7 @@ def write_run(folder, name, columns, figures):
 # Clock stop
 
 def write_clockstop(folder, step=0.01, tau=35e-6, sim_after=300e-6):
-    stop = 151.25e-6
+    stop = 251.25e-6
     t = np.linspace(0, stop + sim_after, 60001)
     chopped = 1.2 + ripple(t)
     held = 1.2 + step * (1 - np.exp(-np.clip(t - stop, 0, None) / tau))
