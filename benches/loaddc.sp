@@ -36,12 +36,27 @@ set floor = "$&floor"
 set band = "$&band"
 let unloaded = v(vref)
 set unloaded = "$&unloaded"
-* sourcing past the 40 uA output bias, sinking to 3 mA
-dc iload 0 50u 0.2u
+* A coarse sweep brackets each limit and a fine one finds it. Sweeps are kept
+* short because each point converges only through gmin stepping.
+dc iload 0 100u 5u
+let deviation = abs(v(vref) - $unloaded)
+meas dc source_high_coarse when deviation=$band cross=1
+let from = source_high_coarse - 5u
+let to = source_high_coarse + 5u
+set from = "$&from"
+set to = "$&to"
+dc iload $from $to 0.25u
 let deviation = abs(v(vref) - $unloaded)
 meas dc source_high when deviation=$band cross=1
 set source_high = "$&source_high"
-dc iload 0 -3m -10u
+dc iload 0 -2m -100u
+let deviation = abs(v(vref) - $unloaded)
+meas dc sink_high_coarse when deviation=$band cross=1
+let from = sink_high_coarse + 100u
+let to = sink_high_coarse - 100u
+set from = "$&from"
+set to = "$&to"
+dc iload $from $to -5u
 let deviation = abs(v(vref) - $unloaded)
 meas dc sink_high when deviation=$band cross=1
 set sink_high = "$&sink_high"
@@ -55,11 +70,25 @@ set core_low = "$&core"
 set band = "$&band"
 let unloaded = v(vref)
 set unloaded = "$&unloaded"
-dc iload 0 50u 0.2u
+dc iload 0 100u 5u
+let deviation = abs(v(vref) - $unloaded)
+meas dc source_low_coarse when deviation=$band cross=1
+let from = source_low_coarse - 5u
+let to = source_low_coarse + 5u
+set from = "$&from"
+set to = "$&to"
+dc iload $from $to 0.25u
 let deviation = abs(v(vref) - $unloaded)
 meas dc source_low when deviation=$band cross=1
 set source_low = "$&source_low"
-dc iload 0 -3m -10u
+dc iload 0 -2m -100u
+let deviation = abs(v(vref) - $unloaded)
+meas dc sink_low_coarse when deviation=$band cross=1
+let from = sink_low_coarse + 100u
+let to = sink_low_coarse - 100u
+set from = "$&from"
+set to = "$&to"
+dc iload $from $to -5u
 let deviation = abs(v(vref) - $unloaded)
 meas dc sink_low when deviation=$band cross=1
 set sink_low = "$&sink_low"
