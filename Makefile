@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep plots clean
+.PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep plots characterise clean
 
 # whole circuit at tt: chopped VREF at code 16, then the trim routine's code and VREF after trim in both ranges
 demo: layout
@@ -45,6 +45,10 @@ model-sweep: layout
 plots: layout
 	signoff run -j 2 sweeps/plots.toml
 	$(PYTHON) -m hulref.plots
+
+# clock stop, DC load, load step and supply-dip restart for the datasheet, outside CI
+characterise: layout
+	signoff run sweeps/characterise.toml -j 3
 
 # regenerate the trim string netlist
 trim-cell:
