@@ -1,14 +1,12 @@
 """Post-processing of the characterisation benches (clock stop, load step, restart)."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from hulref import measure
-from hulref.run import RUN_LOG, RunError, column, format_figure, need, parse_figures, read_data
+from hulref import post as posts
+from hulref.run import RunError, column, need
 
 TOLERANCE = 0.001
 AVERAGE_PERIODS = 10
@@ -171,33 +169,11 @@ POSTS = {
 
 
 def post(kind, folder):
-    if kind not in POSTS:
-        raise RunError(f"unknown post-processing '{kind}', expected one of {', '.join(POSTS)}")
-    data_name, function = POSTS[kind]
-    folder = Path(folder)
-    log = folder / RUN_LOG
-    if not log.is_file():
-        raise RunError(f"run log {log} does not exist")
-    figures = parse_figures(log.read_text(errors="replace").splitlines())
-    return function(figures, read_data(folder / data_name))
+    return posts.post(kind, folder, POSTS)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hulref.characterise")
-    parser.add_argument("kind", choices=sorted(POSTS))
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise RunError("no run folder: give --folder or set SIGNOFF_DIR")
-        results = post(args.kind, folder)
-    except RunError as error:
-        print(f"hulref.characterise: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(format_figure(name, value))
-    return 0
+    return posts.main(argv, POSTS, "hulref.characterise")
 
 
 if __name__ == "__main__":

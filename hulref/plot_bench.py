@@ -4,21 +4,17 @@ import argparse
 import csv
 import math
 import sys
-from pathlib import Path
 
 from hulref import trim
-from hulref.ngspice import NgspiceError, Session
-from hulref.run import TOP_LEVEL, RunError, compose, format_figure
+from hulref.run import TOP_LEVEL
 from hulref.trim_bench import (
     DECK,
     TRIM_TEMP,
     TRIM_VDD,
     VREF_NODE,
     BenchError,
-    CoreOff,
     TrimBench,
-    environment,
-    range_setting,
+    run_session,
 )
 
 TEMP_FILE = "plot_temp.csv"
@@ -118,31 +114,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     method, file_name = SWEEPS[args.sweep]
 
-    session = None
-    folder = None
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        range_sel = range_setting()
-        text = compose(args.deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), args.top)
-        (folder / "run.sp").write_text(text)
-        session = Session()
-        session.circuit(text.splitlines())
+    def work(session, range_sel, folder):
         figures, header, rows = method(PlotBench(session), range_sel)
         write_table(folder / file_name, header, rows)
-    except CoreOff as error:
-        print("core_ok = 0")
-        print(f"hulref.plot_bench: {error}, the run is void", file=sys.stderr)
-        return 1
-    except (BenchError, RunError, NgspiceError, ValueError, OSError) as error:
-        print(f"hulref.plot_bench: {error}", file=sys.stderr)
-        return 1
-    finally:
-        if session is not None and folder is not None and folder.is_dir():
-            (folder / "run.log").write_text("\n".join(session.output) + "\n")
+        return figures
 
-    for name, value in figures:
-        print(format_figure(name, value))
-    return 0
+    return run_session("hulref.plot_bench", args.deck, args.top, work)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,10 @@ from pathlib import Path
 from hulref.run import POSTS, RUN_LOG, RunError, format_figure, parse_figures, read_data
 
 
-def post(kind, folder):
-    if kind not in POSTS:
-        raise RunError(f"unknown post-processing '{kind}', expected one of {', '.join(POSTS)}")
-    data_name, function = POSTS[kind]
+def post(kind, folder, posts=POSTS):
+    if kind not in posts:
+        raise RunError(f"unknown post-processing '{kind}', expected one of {', '.join(posts)}")
+    data_name, function = posts[kind]
     folder = Path(folder)
     log = folder / RUN_LOG
     if not log.is_file():
@@ -20,18 +20,18 @@ def post(kind, folder):
     return function(figures, read_data(folder / data_name))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hulref.post")
-    parser.add_argument("kind", choices=sorted(POSTS))
+def main(argv=None, posts=POSTS, prog="hulref.post"):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {prog}")
+    parser.add_argument("kind", choices=sorted(posts))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise RunError("no run folder: give --folder or set SIGNOFF_DIR")
-        results = post(args.kind, folder)
+        results = post(args.kind, folder, posts)
     except RunError as error:
-        print(f"hulref.post: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     for name, value in results:
         print(format_figure(name, value))

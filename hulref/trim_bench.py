@@ -171,28 +171,24 @@ def environment(name):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hulref.trim_bench")
-    parser.add_argument("--deck", default=str(DECK), help="deck with the sources and the top-level instance")
-    parser.add_argument("--top", default=str(TOP_LEVEL), help="top-level netlist to include")
-    args = parser.parse_args(argv)
-
+def run_session(prog, deck, top, work):
+    """Compose the deck in $SIGNOFF_DIR, start ngspice on it and print the figures of work."""
     session = None
     folder = None
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         range_sel = range_setting()
-        text = compose(args.deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), args.top)
+        text = compose(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), top)
         (folder / "run.sp").write_text(text)
         session = Session()
         session.circuit(text.splitlines())
-        results = TrimBench(session).run(range_sel)
+        results = work(session, range_sel, folder)
     except CoreOff as error:
         print("core_ok = 0")
-        print(f"hulref.trim_bench: {error}, the run is void", file=sys.stderr)
+        print(f"{prog}: {error}, the run is void", file=sys.stderr)
         return 1
     except (BenchError, RunError, NgspiceError, ValueError, OSError) as error:
-        print(f"hulref.trim_bench: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     finally:
         if session is not None and folder is not None and folder.is_dir():
@@ -201,6 +197,17 @@ def main(argv=None):
     for name, value in results:
         print(format_figure(name, value))
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hulref.trim_bench")
+    parser.add_argument("--deck", default=str(DECK), help="deck with the sources and the top-level instance")
+    parser.add_argument("--top", default=str(TOP_LEVEL), help="top-level netlist to include")
+    args = parser.parse_args(argv)
+    return run_session(
+        "hulref.trim_bench", args.deck, args.top,
+        lambda session, range_sel, folder: TrimBench(session).run(range_sel),
+    )
 
 
 if __name__ == "__main__":
