@@ -365,6 +365,10 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
      - ``signoff sim signoff/hulref.toml model --corner CORNER --samples 0`` at tt, slow_cold and
        fast_hot
      - model against extracted core, other leaves schematic
+   * - C
+     - ``make characterise``, that is ``signoff run sweeps/characterise.toml -j 3`` (ended
+       SIGNOFF PASS); its tables are in doc/characterisation.rst
+     - extracted core, other leaves schematic
    * - D
      - ``make chopduty`` (``signoff run sweeps/chopduty.toml``), not rerun here, with the figure
        that the README records
@@ -415,19 +419,66 @@ offset is -0.305 mV at 50.5 % (sample 3), against 1 mV.
 Clock stopped
 -------------
 
-This section covers what VREF does when clk stops high or low, and how it returns to the
-chopped average once clk runs again.
+If clk stops, high or low, both choppers stay in one position and hulref becomes an unchopped
+bandgap reference. It keeps regulating, and the amplifier's offset reaches VREF again, scaled
+by the core's resistor ratio. Without mismatch the held VREF sits only 0.07 to 0.17 mV from the
+chopped average at the three corners. Over four mismatch samples at tt it steps by up to
+17.9 mV in the 1.2 V range and 35.8 mV in the 2.4 V range, of either sign depending on the
+phase it stops in, and settles within 52 us to a level that then holds within 0.04 ppm. The
+held level stayed within 1.6 % of nominal in every run, so no run was left in a stuck state
+(run C, bench clockstop, both ranges, held high and held low).
 
 Load regulation
 ---------------
 
-This section covers the change of VREF with a DC load current drawn from vref in both ranges.
+VREF is meant for high-impedance inputs and the specification allows no DC load, but it
+tolerates some. The table gives the largest DC current that VREF sources or sinks while it
+stays within 0.1 % of its unloaded value, in the worse of the two static clock phases (run C,
+bench loaddc, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 32 32
+
+   * - corner
+     - range
+     - source (uA)
+     - sink (uA)
+   * - tt
+     - 1.2 V / 2.4 V
+     - 39.9 / 35.2
+     - 387 / 377
+   * - slow_cold
+     - 1.2 V / 2.4 V
+     - 27.0 / 22.0
+     - 632 / 612
+   * - fast_hot
+     - 1.2 V / 2.4 V
+     - 54.4 / 49.4
+     - 260 / 252
+
+Sourcing is a hard limit, because the output stage sources from a fixed PMOS bias (40 uA at
+tt) that also feeds the range divider. Once the load takes it all, VREF falls away within a
+fraction of a microampere. Plan for 20 uA at most. Sinking is soft, at 2 to 10 ohm of output
+resistance.
+
+A 10 uA load step into 100 pF, on and off, while chopping, moves VREF by 11.8 to 21.5 mV at
+its peak and brings it back within 0.1 % in 0.93 to 2.71 us. The loaded level is 59 to 216 uV
+below the unloaded one (run C, bench loadstep, both ranges at the three corners).
 
 Start-up and restart
 --------------------
 
-This section covers power-up and a supply dip with recovery, beyond the start-up row in the
-characteristics table, which times both ramps at every corner in both ranges.
+From a supply ramp of 10 us or 1 ms, VREF is within 0.1 % of its final chopped average at
+most 0.237 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
+worst at slow_cold with the 10 us ramp in the 2.4 V range). hulref_startup pulls the pass gate
+down until the core's sense current flows, and then lets go (its enable reaches at most 15 mV
+over the whole trim sweep, CI row startup_release).
+
+A dip of the supply to 1.5 V for 10 us (2 us edges) from the corner's own supply does not leave
+hulref stuck. VREF is back within 0.1 % of its value before the dip 101 to 128 us after the
+supply passes 3.0 V again, in both ranges at the three corners, and ends within 7.4 ppm of
+it (run C, bench restart). Only this one dip was run.
 
 Noise
 -----
