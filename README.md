@@ -12,7 +12,9 @@ leaf a file in cells/. cells/hulref_trim.spice is typed out by hulref/gen_trim.p
 resistor strings of cells/hulref_core.spice were first typed out by a short script that is not
 kept, and the file has been edited by hand since. The other leaves are hand-written. The core
 (hulref_core) is drawn in layout/hulref_core.tcl, and every row of the sign-off simulates its
-extraction (capacitance only) with the other seven leaves as schematics.
+extraction (capacitance only) with the other seven leaves as schematics. model/hulref.sv is a
+real-number SystemVerilog model of VREF for the chip's mixed-signal simulations, fitted to the
+transistors at each corner, and doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -138,7 +140,11 @@ unchopped offset of 31.8 mV at 3 sigma.
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
 specification's ranges (doc/crossings.rst, all rows met), and `make chopduty` runs the clock
 duty row at both ends of the stated duty over four mismatch samples (last run: met, worst
--0.305 mV at 50.5 %, sample 3, extracted core).
+-0.305 mV at 50.5 %, sample 3, extracted core). `make characterise` runs the clock stop, the DC
+load, a 10 uA load step and a restart after a supply dip at the three corners
+(doc/characterisation.rst, SIGNOFF PASS on its own rows), `make model-sweep` runs the fitted
+model over every code, temperature and supply (doc/model_sweep.rst), and `make plots` makes the
+datasheet's curves.
 
 ## CPU time
 
@@ -163,16 +169,20 @@ sinks, took 34 minutes, and the clock-duty row left CI for `make chopduty` becau
 
 ## Build and check
 
-The project needs ngspice 45, Magic, Netgen and KLayout, Python 3.11 with NumPy and pytest, the
-SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines.
+The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 (iverilog and vvp),
+Python 3.11 with NumPy and pytest (and matplotlib for `make plots` only), the SKY130 PDK under
+$PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines.
 `signoff run` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is
 signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-    make demo        # whole circuit at tt: VREF at code 16, then the trim code and VREF after trim in both ranges
-    make test        # pytest, the core layout, then signoff run on each configuration in signoff/
-    make layout      # the core's GDS in build/layout
-    make crossings   # each block's shortest bench at four crossings of the ranges
-    make chopduty    # the residual offset at both ends of the clock duty
+    make demo           # whole circuit at tt: VREF at code 16, then the trim code and VREF after trim in both ranges
+    make test           # pytest, the core layout, then signoff run on each configuration in signoff/
+    make layout         # the core's GDS in build/layout
+    make crossings      # each block's shortest bench at four crossings of the ranges
+    make characterise   # clock stop, DC load, load step and restart at the three corners
+    make model-sweep    # the fitted model over every code, -40 to 85 C, 3.0 to 3.6 V, both ranges
+    make plots          # the datasheet's curves in doc/
+    make chopduty       # the residual offset at both ends of the clock duty
 
 `make trim-cell` regenerates cells/hulref_trim.spice with hulref/gen_trim.py, which typed out
 that netlist. .ci/run installs the Python packages, checks the tools, runs `make test` and
