@@ -116,8 +116,8 @@ core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
 | trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 | trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
 | trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
-| model_vref_1v2 | | at most 2 | | mV | | model not built, pending |
-| model_vref_2v4 | | at most 4 | | mV | | model not built, pending |
+| model_vref_1v2 | 1.531 | at most 2 | 0.469 | mV | fast_hot | met |
+| model_vref_2v4 | 3.088 | at most 4 | 0.912 | mV | fast_hot | met |
 | function_typical | 0.03325 | -1 to 1 | 0.967 | % | tt range_sel=0 | met |
 | function | 0.2489 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
 | core_loop_pm | 80.85 | at least 45 | 35.9 | deg | tt | met |
@@ -134,8 +134,17 @@ core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
 At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
 core loop crosses at 5.4 to 7.8 kHz over the corners, and the buffer loop at 283 to 482 kHz.
 The residual offset at VREF is 0.46 mV at 3 sigma over 16 samples (mean -0.02 mV, sigma
-0.145 mV), beside an
-unchopped offset of 31.8 mV at 3 sigma.
+0.145 mV), beside an unchopped offset of 31.8 mV at 3 sigma. The model's largest difference
+from the transistors is at 85 C, 3.0 V and code 31 at every corner (doc/failures.rst, "Supply
+sensitivity at 85 C and 3.0 V").
+
+Two planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
+make their row fail. With the trim bits reversed, trim_step fails. With the 2.4 V range's
+feedback taken one unit up the divider, function_typical reads -2.35 % in the 2.4 V range
+(+0.030 % without the fault) in the CI run above, and the model bench, run by hand on a patched
+copy at tt (`signoff sim signoff/hulref.toml model --corner tt --samples 0`), fits k_range_2v4
+at 1.9523 against 1.9999, while its comparison rows stay met because the model follows the
+faulty circuit.
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
 specification's ranges (doc/crossings.rst, all rows met), and `make chopduty` runs the clock
@@ -148,24 +157,29 @@ datasheet's curves.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the CI run above, with one
-single-threaded ngspice run a core. Two whole runs of .ci/run on clean clones took 27 and 28
-minutes of wall time on 8 cores and gave the same figures. An earlier `signoff run
-signoff/hulref.toml` on 7 cores, with the clock-duty row still in it and the wider folding
-sinks, took 34 minutes, and the clock-duty row left CI for `make chopduty` because of it.
+The minutes below are the summed run times of each bench in the CI run above (the first of
+the two below), with one single-threaded ngspice run a core and eight at a time. That .ci/run
+on a clean clone took 39.5 minutes of wall time on 8 cores. Two runs of the circuit before the
+model bench and the second fault were added took 27 and 28 minutes and 201 CPU-minutes, with
+the same figures. The same benches now took 44 % more CPU time (chop 87.6 to 123.5 minutes,
+trim 60.6 to 102.1), while the additions cost 2.8 minutes. The trim bench's run at tt took 30 s
+alone on the idle machine against 40.5 s in CI, so eight runs at a time slow each other down on
+this machine. The 30-minute target of the plan is missed by the wall time.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| chop | 38 | 87.6 |
-| trim | 145 | 60.6 |
-| startup | 12 | 45.2 |
-| func | 6 | 4.1 |
-| codes | 3 | 0.8 |
-| phase, iq, opbias | 7 | 1.2 |
+| chop | 38 | 123.5 |
+| trim | 145 | 102.1 |
+| startup | 12 | 54.2 |
+| func | 6 | 5.0 |
+| model | 3 | 1.2 |
+| codes | 3 | 0.9 |
+| phase, iq, opbias | 7 | 1.8 |
 | psrr, noise, coreloop, bufloop | 18 | 0.7 |
-| planted circuit fault (codes at 3 corners) | 3 | 0.8 |
+| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.2 |
+| planted fault range tap one off (func at tt, both ranges) | 2 | 1.6 |
 | hulref_core: core bench, DRC, LVS, extraction, layout fault | 3 | 0.2 |
-| total | 235 | 201 |
+| total | 240 | 292 |
 
 ## Build and check
 
@@ -194,8 +208,9 @@ prints signoff/pending.
 |---|---|
 | all eight leaves and the top level as transistors | work at every corner and at four crossings |
 | hulref_core layout, extraction, its analog configuration | drawn, DRC and LVS clean, extracted into every row |
-| every binding row but the model's | met in CI, figures above |
-| planted faults: trim bits reversed (trim_step), Q2 emitter on the dummies (LVS) | caught in CI |
-| real-number model, its bench and the second circuit fault | not built yet, listed in signoff/pending |
-| datasheet | not written yet |
+| every binding row | met in CI, figures above |
+| real-number model and its bench | model_vref rows met at the three corners in CI |
+| planted faults: trim bits reversed (trim_step), range tap one off (function_typical), Q2 emitter on the dummies (LVS) | caught in CI |
+| datasheet | doc/datasheet.rst, with its curves |
+| stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
 | other blocks drawn | not yet |
