@@ -159,7 +159,8 @@ datasheet's curves.
 
 The minutes below are the summed run times of each bench in the CI run above (the first of
 the two below), with one single-threaded ngspice run a core and eight at a time. That .ci/run
-on a clean clone took 39.5 minutes of wall time on 8 cores. Two runs of the circuit before the
+on a clean clone took 39.5 minutes of wall time on 8 cores, and a second one 35.8 minutes
+(266 CPU-minutes of spec runs), with the same figures. Two runs of the circuit before the
 model bench and the second fault were added took 27 and 28 minutes and 201 CPU-minutes, with
 the same figures. The same benches now took 44 % more CPU time (chop 87.6 to 123.5 minutes,
 trim 60.6 to 102.1), while the additions cost 2.8 minutes. The trim bench's run at tt took 30 s
