@@ -157,15 +157,15 @@ datasheet's curves.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the CI run above (the first of
-the two below), with one single-threaded ngspice run a core and eight at a time. That .ci/run
-on a clean clone took 39.5 minutes of wall time on 8 cores, and a second one 35.8 minutes
-(266 CPU-minutes of spec runs), with the same figures. Two runs of the circuit before the
-model bench and the second fault were added took 27 and 28 minutes and 201 CPU-minutes, with
-the same figures. The same benches now took 44 % more CPU time (chop 87.6 to 123.5 minutes,
-trim 60.6 to 102.1), while the additions cost 2.8 minutes. The trim bench's run at tt took 30 s
-alone on the idle machine against 40.5 s in CI, so eight runs at a time slow each other down on
-this machine. The 30-minute target of the plan is missed by the wall time.
+The minutes below are the summed run times of each bench in the first of two .ci/run passes on
+clean clones of the committed circuit, with one single-threaded ngspice run a core and eight at
+a time. The two passes took 39.5 and 35.8 minutes of wall time on 8 cores (292 and 266
+CPU-minutes) and gave the same figures. Before the model bench and the second fault were added,
+two passes took 27 and 28 minutes and 201 CPU-minutes. The same benches now took 44 % more CPU
+time (chop 87.6 to 123.5 minutes, trim 60.6 to 102.1), while the additions cost 2.8 minutes.
+The trim bench's run at tt took 30 s alone on the idle machine against 40.5 s in CI, so eight
+runs at a time slow each other down on this machine. The plan's 30-minute target is missed by
+the wall time.
 
 | bench | runs | CPU minutes |
 |---|---|---|
