@@ -1,4 +1,4 @@
-hulref trim: static circuit for the one-point trim and the temperature sweeps
+hulref static: whole circuit at static pins, for the trim search, its sweeps and the model fit
 Vdd vdd 0 {vdd}
 Vclk clk 0 0
 Vtrim0 trim0 0 0

@@ -6,18 +6,11 @@ import numpy as np
 
 from hulref import measure
 from hulref import post as posts
-from hulref.run import RunError, column, need
+from hulref.run import RunError, _measured, column, need
 
 TOLERANCE = 0.001
 AVERAGE_PERIODS = 10
 RESTART_FROM_V = 3.0
-
-
-def _measured(function, *args, **kwargs):
-    try:
-        return function(*args, **kwargs)
-    except ValueError as error:
-        raise RunError(f"{function.__name__}: {error}") from None
 
 
 def _check_stop(time, stop):

@@ -10,22 +10,26 @@ from hulref import model
 from hulref.model import Fit, ModelError
 from hulref.ngspice import NgspiceError, Session
 from hulref.run import REPO, TOP_LEVEL, RunError, compose, format_figure
-from hulref.trim_bench import BenchError, CoreOff, core_threshold, environment
+from hulref.trim_bench import (
+    CORE_BASE_NODE,
+    CORE_EMITTER_NODE,
+    RANGE_SOURCE,
+    SUPPLY_SOURCE,
+    VREF_NODE,
+    BenchError,
+    CoreOff,
+    TrimBench,
+    core_threshold,
+    environment,
+)
+from hulref.trim_bench import DECK as TOP_DECK
 
-TOP_DECK = REPO / "benches" / "model_top.sp"
 BUFFER_DECK = REPO / "benches" / "model_buffer.sp"
 
-# Nodes and sources of the decks
-VREF_NODE = "vref"
+# Nodes and sources of the decks beyond the trim bench's
 VTRIM_NODE = "xdut.vtrim"
 EMITTER_NODE = "xdut.xcore.a"
-BASE_NODE = "xdut.xcore.b"
-CORE_EMITTER_NODE = "xdut.xcore.e2"
 BIAS_NODE = "xdut.vbp"
-SUPPLY_SOURCE = "vdd"
-CLOCK_SOURCE = "vclk"
-RANGE_SOURCE = "vrange"
-TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4")
 BUFFER_INPUT_SOURCE = "vtrim"
 BUFFER_BIAS_SOURCE = "vbias"
 
@@ -90,10 +94,11 @@ class StaticDeck:
 class TopDeck(StaticDeck):
     """The whole circuit, with the mean of the two static clock phases at each point."""
 
-    NODES = (VREF_NODE, VTRIM_NODE, EMITTER_NODE, BASE_NODE, CORE_EMITTER_NODE, BIAS_NODE)
+    NODES = (VREF_NODE, VTRIM_NODE, EMITTER_NODE, CORE_BASE_NODE, CORE_EMITTER_NODE, BIAS_NODE)
 
     def __init__(self, session):
         super().__init__(session)
+        self.pins = TrimBench(session)
         self.points = {}
 
     def static(self, temp, vdd, code, range_sel):
@@ -101,13 +106,9 @@ class TopDeck(StaticDeck):
         if key not in self.points:
             phases = []
             for clock_high in (True, False):
-                self.alter(SUPPLY_SOURCE, vdd)
-                self.alter(CLOCK_SOURCE, vdd if clock_high else 0.0)
-                for bit, source in enumerate(TRIM_SOURCES):
-                    self.alter(source, vdd if code >> bit & 1 else 0.0)
-                self.alter(RANGE_SOURCE, vdd if range_sel else 0.0)
+                self.pins.set_pins(vdd, clock_high, code, range_sel)
                 values = self.op(temp, self.NODES)
-                drop = values[BASE_NODE] - values[CORE_EMITTER_NODE]
+                drop = values[CORE_BASE_NODE] - values[CORE_EMITTER_NODE]
                 if drop < core_threshold(temp):
                     raise CoreOff(
                         f"core current too low at {temp:g} C, {vdd:g} V, code {code}, range_sel {range_sel}, "
@@ -120,7 +121,7 @@ class TopDeck(StaticDeck):
                 "vref": mean[VREF_NODE],
                 "vtrim": mean[VTRIM_NODE],
                 "vbe1": mean[EMITTER_NODE],
-                "dvbe": mean[BASE_NODE] - mean[CORE_EMITTER_NODE],
+                "dvbe": mean[CORE_BASE_NODE] - mean[CORE_EMITTER_NODE],
                 "bias": vdd - mean[BIAS_NODE],
             }
         return self.points[key]

@@ -2,12 +2,11 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
 from hulref.post import post
-from hulref.run import REPO, RunError, read_data
+from hulref.run import REPO, RunError, parse_number, read_data
 
 RUNS = REPO / "build" / "signoff" / "plots" / "spec"
 DOC = REPO / "doc"
@@ -49,12 +48,9 @@ def read_table(path):
             raise RunError(f"{path} line {number}: {len(row)} columns, expected {len(header)}")
         for name, text in zip(header, row):
             try:
-                value = float(text)
-            except ValueError:
-                raise RunError(f"{path} line {number}: '{text}' is not a number") from None
-            if not math.isfinite(value):
-                raise RunError(f"{path} line {number}: '{text}' is not finite")
-            columns[name].append(value)
+                columns[name].append(parse_number(text))
+            except RunError as error:
+                raise RunError(f"{path} line {number}: {error}") from None
     return columns
 
 
