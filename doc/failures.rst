@@ -192,3 +192,30 @@ point outside signoff, extracted core). No row fails on it, and it is the larges
 model's difference at every corner (3.09 mV of 4 mV at fast_hot, 2.4 V range). k_vdd was not
 made to depend on temperature, because its fit points would then be the comparison points. The
 fix is more headroom at the amplifier output at low supply and hot, and it has not been made.
+
+DC load sweep short of the sourcing limit
+-----------------------------------------
+The first DC load bench swept the sourced current to 50 uA, but at fast_hot VREF holds 0.1 %
+up to 54.4 uA, so the measure found no limit and 3 of 6 runs gave no value. The sweep now goes
+to 100 uA. The same bench first took 3 to 4.5 minutes a run, because every sweep point out to
+3 mA of sinking converged only through gmin stepping (806 steps at slow_cold and fast_hot). A
+coarse sweep now brackets each limit and a fine one finds it, in 56 to 80 s a run, and the
+slow_cold 2.4 V figure moved from 22.01 to 22.05 uA against the finest sweep.
+
+Figures printed under plot names
+--------------------------------
+The clock-stop bench printed several vectors in one ``print``, which ngspice named
+``tran1.chop_period`` and ``const.clock_stop``, so the post-processing found none of them and
+failed the run. Each figure now has its own ``print``.
+
+Clock stop without a step
+-------------------------
+Without mismatch the two static phases give the same VREF, 0.07 to 0.17 mV from the chopped
+average, inside the 0.1 % band, so the clock-stop bench's settling time read zero at every
+corner and showed nothing. Four mismatch samples at tt now give steps of up to 35.8 mV and
+settling times of up to 51.5 us.
+
+Model sweep without its trim point
+----------------------------------
+The first ``make model-sweep`` failed, because its 5 C grid has no 27 C point and the product's
+trim reads VREF at 27 C. The sweep's grid now adds 27 C.
