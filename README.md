@@ -141,10 +141,10 @@ sensitivity at 85 C and 3.0 V").
 Two planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
 make their row fail. With the trim bits reversed, trim_step fails. With the 2.4 V range's
 feedback taken one unit up the divider, function_typical reads -2.35 % in the 2.4 V range
-(+0.030 % without the fault) in the CI run above, and the model bench, run by hand on a patched
-copy at tt (`signoff sim signoff/hulref.toml model --corner tt --samples 0`), fits k_range_2v4
-at 1.9523 against 1.9999, while its comparison rows stay met because the model follows the
-faulty circuit.
+(+0.030 % without the fault) in the CI run above. The model bench, run outside CI on a patched
+copy at tt (`signoff sim signoff/hulref.toml model --corner tt --samples 0`, extracted core,
+other leaves schematic), fits k_range_2v4 at 1.9523 against 1.9999, while its comparison rows
+stay met because the model follows the faulty circuit.
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
 specification's ranges (doc/crossings.rst, all rows met), and `make chopduty` runs the clock
