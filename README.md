@@ -157,10 +157,10 @@ datasheet's curves.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the first of two .ci/run passes on
+The minutes below are the summed run times of each bench in the first of three .ci/run passes on
 clean clones of the committed circuit, with one single-threaded ngspice run a core and eight at
-a time. The two passes took 39.5 and 35.8 minutes of wall time on 8 cores (292 and 268
-CPU-minutes) and gave the same figures. Before the model bench and the second fault were added,
+a time. Three passes took 39.5, 35.8 and 36.7 minutes of wall time on 8 cores (292, 268 and
+270 CPU-minutes) and gave the same figures. Before the model bench and the second fault were added,
 two passes took 27 and 28 minutes and 201 CPU-minutes. The same benches now took 44 % more CPU
 time (chop 87.6 to 123.5 minutes, trim 60.6 to 102.1), while the additions cost 2.8 minutes.
 The trim bench's run at tt took 30 s alone on the idle machine against 40.5 s in CI, so eight
