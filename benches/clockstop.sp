@@ -8,6 +8,8 @@ Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
+Ven en 0 {vdd}
+Vclkdiv clkdiv 0 0
 Vrs range_sel 0 {vdd*range_sel}
 
 * Clock source with its real impedance, held at clk_hold (0 or 1) from the stop on.
@@ -20,7 +22,7 @@ Bclk clksrc 0 V=v(chop)*v(run) + {vdd*clk_hold}*(1 - v(run))
 Rclk clksrc clk 1k
 Cclk clk 0 2p
 
-xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
+xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 .csparam clock_stop = {stop_time}
 .csparam sim_stop = {stop_time + 300u}

@@ -11,15 +11,17 @@ Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 Et4 trim4 0 vdd 0 1
+Een en 0 vdd 0 1
+Vclkdiv clkdiv 0 0
 Vrs range_sel 0 0
 
-xphase vdd 0 clk ph1 ph2 sw swb hulref_phase
+xphase vdd 0 clk en clkdiv ph1 ph2 sw swb hulref_phase
 xcore 0 top trim_hi trim_lo tail d1 d2 ph1 ph2 hulref_core
 xtrim vdd 0 trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 vtrim hulref_trim
 xota vdd 0 tail d1 d2 sw swb gate_ota vbp vbpc vbn vbnc hulref_ota
-xbias vdd 0 gate top vbp vbpc vbn vbnc sense hulref_bias
-xstart vdd 0 sense gate vbn hulref_startup
-xbuf vdd 0 vtrim fb vref vbp range_sel hulref_buffer
+xbias vdd 0 en gate top vbp vbpc vbn vbnc sense hulref_bias
+xstart vdd 0 en sense gate vbn hulref_startup
+xbuf vdd 0 en vtrim fb vref vbp range_sel hulref_buffer
 xrange vdd 0 vref fb range_sel hulref_range
 Cload vref 0 100p
 Btk tk 0 V=temper+273.15

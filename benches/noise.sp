@@ -10,13 +10,15 @@ Eclk clksrc 0 vdd 0 {clk_high}
 Rclk clksrc clk 1k
 Cclk clk 0 2p
 Et4 trim4 0 vdd 0 1
+Een en 0 vdd 0 1
+Vclkdiv clkdiv 0 0
 Ers range_sel 0 vdd 0 {range_sel}
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 
-xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
+xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 Btk tk 0 V=temper+273.15
 

@@ -11,9 +11,11 @@ Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
+Ven en 0 {vdd}
+Vclkdiv clkdiv 0 0
 Vrs range_sel 0 {vdd*range_sel}
 
-xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
+xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 Btk tk 0 V=temper+273.15
 

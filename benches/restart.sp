@@ -15,13 +15,15 @@ Bclk clksrc 0 V=v(unit)*v(vdd)
 Rclk clksrc clk 1k
 Cclk clk 0 2p
 Bt4 trim4 0 V=v(vdd)
+Ben en 0 V=v(vdd)
+Vclkdiv clkdiv 0 0
 Brs range_sel 0 V=v(vdd)*range_sel
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 
-xdut vdd 0 clk trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
+xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 .csparam vdd_set = {vdd}
 .csparam dip_start = {dip_start}

@@ -1,5 +1,5 @@
 * hulref_bias: degenerated pass device, PTAT copies and amplifier biases
-.subckt hulref_bias vdd vss gate top vbp vbpc vbn vbnc sense
+.subckt hulref_bias vdd vss en gate top vbp vbpc vbn vbnc sense
 
 * The pass device and its copies each sit in their own well tied to their source, and are wide for
 * their current. At 3.0 V and 85 C this holds the gate near 1.2 V, which the amplifier's output

@@ -1,5 +1,5 @@
 * hulref_buffer: two-stage Miller reference buffer
-.subckt hulref_buffer vdd vss inp inn out vbp range_sel
+.subckt hulref_buffer vdd vss en inp inn out vbp range_sel
 
 * tail source, 6 uA
 XMt1 tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; bias diode copies, 2 uA each

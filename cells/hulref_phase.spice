@@ -1,5 +1,5 @@
 * hulref_phase: non-overlapping phases for the input chopper, crossing drive for the output chopper
-.subckt hulref_phase vdd vss clk ph1 ph2 sw swb
+.subckt hulref_phase vdd vss clk en clkdiv ph1 ph2 sw swb
 
 * Schmitt trigger input
 XMsn1 sn clk vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long to keep the crowbar current low on slow edges

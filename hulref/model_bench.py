@@ -13,6 +13,7 @@ from hulref.run import REPO, TOP_LEVEL, RunError, compose, format_figure
 from hulref.trim_bench import (
     CORE_BASE_NODE,
     CORE_EMITTER_NODE,
+    ENABLE_SOURCE,
     RANGE_SOURCE,
     SUPPLY_SOURCE,
     VREF_NODE,
@@ -139,6 +140,7 @@ class BufferDeck(StaticDeck):
         self.alter(BUFFER_BIAS_SOURCE, bias)
         self.alter(BUFFER_INPUT_SOURCE, vtrim)
         self.alter(RANGE_SOURCE, vdd if range_sel else 0.0)
+        self.alter(ENABLE_SOURCE, vdd)
         return self.op(temp, (VREF_NODE,))[VREF_NODE]
 
 

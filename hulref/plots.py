@@ -138,7 +138,7 @@ def plot_startup(root, path):
         time_ms = data["time"] * 1e3
         axes.plot(time_ms, data["v(vdd)"], color="tab:grey", label="vdd")
         axes.plot(time_ms, data["v(vref)"], color="tab:blue", label="vref")
-        axes.plot(time_ms, data["v(xdut.xstart.en)"], color="tab:orange", linewidth=0.8, label="start-up enable")
+        axes.plot(time_ms, data["v(xdut.xstart.kick)"], color="tab:orange", linewidth=0.8, label="start-up kick")
         crossing_ms = ramp * 3.0 / 3.3 * 1e3
         axes.axvline(crossing_ms, color="black", linewidth=0.6, linestyle=":")
         axes.axvline(crossing_ms + settle_ms, color="tab:blue", linewidth=0.6, linestyle="--")

@@ -18,10 +18,12 @@ DECK = REPO / "benches" / "trim.sp"
 VREF_NODE = "vref"
 CORE_BASE_NODE = "xdut.xcore.b"
 CORE_EMITTER_NODE = "xdut.xcore.e2"
-START_ENABLE_NODE = "xdut.xstart.en"
+START_KICK_NODE = "xdut.xstart.kick"
 SUPPLY_SOURCE = "vdd"
 CLOCK_SOURCE = "vclk"
 RANGE_SOURCE = "vrange"
+ENABLE_SOURCE = "ven"
+DIVIDER_SOURCE = "vclkdiv"
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4")
 TEMP_SCALE = "temp-sweep"
 
@@ -56,7 +58,7 @@ def core_threshold(temp):
 class TrimBench:
     def __init__(self, session):
         self.session = session
-        self.enable_max = -math.inf
+        self.kick_max = -math.inf
 
     def alter(self, source, value):
         self.session.command(f"alter {source} dc={value:.6g}")
@@ -69,6 +71,8 @@ class TrimBench:
         for bit, source in enumerate(TRIM_SOURCES):
             self.alter(source, vdd if code >> bit & 1 else 0.0)
         self.alter(RANGE_SOURCE, vdd if range_sel else 0.0)
+        self.alter(ENABLE_SOURCE, vdd)
+        self.alter(DIVIDER_SOURCE, 0.0)
 
     def check_core(self, temps, where):
         drop = self.session.vector(CORE_BASE_NODE) - self.session.vector(CORE_EMITTER_NODE)
@@ -113,13 +117,13 @@ class TrimBench:
             values = self.vector(VREF_NODE)
             if values.shape != grid.shape:
                 raise BenchError(f"{VREF_NODE} has {len(values)} points, expected {len(grid)}")
-            self.enable_max = max(self.enable_max, float(np.max(self.vector(START_ENABLE_NODE))))
+            self.kick_max = max(self.kick_max, float(np.max(self.vector(START_KICK_NODE))))
 
             self.session.command(f"option temp={TEMP_HOT:g}")
             self.session.command("op")
             self.check_core(TEMP_HOT, where)
             phases.append(np.append(values, self.vector(VREF_NODE)[0]))
-            self.enable_max = max(self.enable_max, float(self.vector(START_ENABLE_NODE)[0]))
+            self.kick_max = max(self.kick_max, float(self.vector(START_KICK_NODE)[0]))
         return np.append(grid, TEMP_HOT), (phases[0] + phases[1]) / 2
 
     def run(self, range_sel):
@@ -146,7 +150,7 @@ class TrimBench:
             ("clamped", int(clamped)),
             ("vref_code16", vref16),
             ("vref_27c", vref_27c),
-            ("en_max_v", self.enable_max),
+            ("kick_max_v", self.kick_max),
             ("core_ok", 1),
         ]
 

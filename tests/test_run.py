@@ -397,7 +397,7 @@ def test_trim_bench_standin(tmp_path, range_sel):
     assert figures["tc_ppm"] == pytest.approx(expected["tc_ppm"], rel=1e-5)
     assert figures["error_pct"] == pytest.approx(0.7696, abs=1e-3)
     # en of tests/cases/trim_cells.spice peaks at -40 C, 3.6 V, clk high
-    assert figures["en_max_v"] == pytest.approx(0.1 + 0.067 + 0.01 + 0.006, abs=1e-6)
+    assert figures["kick_max_v"] == pytest.approx(0.1 + 0.067 + 0.01 + 0.006, abs=1e-6)
     assert (tmp_path / "run.sp").is_file()
     assert (tmp_path / "run.log").is_file()
 
