@@ -1,6 +1,8 @@
 // Real-number model of hulref. vref_static follows the circuit's equations, VREF = k_range
 // (VTRIM + Vos_buffer) with VTRIM = VBE1(T) + (RPTAT(code) / R3) dVBE(T) + k_vdd (vdd - 3.3 V),
-// and vref adds the chopped residual and a triangle ripple at the clock frequency.
+// and vref adds the chopped residual and a triangle ripple at the chopper frequency.
+// With en low vref is 0 V, and after en rises it returns to that value once WAKE_NS has passed.
+// With clkdiv high the chopper runs on a toggle of clk's rising edges, cleared while en is low.
 // VBE1 and dVBE both follow V(T) = c0 + c1 x + c2 x ln(x), x = T / 300.15 K, through -40, 27
 // and 85 C, because dVBE is not PTAT in this kit.
 //
@@ -43,15 +45,20 @@ module hulref #(
     parameter real RIPPLE_PP_PCT = 0.0046,
 
     // ripple drawing step
-    parameter real RIPPLE_STEP_NS = 50.0
+    parameter real RIPPLE_STEP_NS = 50.0,
+
+    // from en rising to vref within 0.1 % of its final value
+    parameter real WAKE_NS = 200000.0
 ) (
     input  real        vdd,          // V
     input  real        temp_c,       // C
     input  logic [4:0] trim,
     input  logic       range_sel,    // high selects 2.4 V
     input  logic       clk,
+    input  logic       en,           // high is on
+    input  logic       clkdiv,       // high runs the chopper at half the clock frequency
     output real        vref,         // V, chopped: static, residual and ripple
-    output real        vref_static   // V, mean of the two static clock phases
+    output real        vref_static   // V, mean of the two static clock phases with en high
 );
 
     localparam real REFERENCE_K = 300.15;
@@ -68,22 +75,38 @@ module hulref #(
     // static value
     real vbe1, dvbe, rptat_r3, vtrim, k_range, vos_buffer;
 
-    always @* begin
-        vbe1 = law(temp_c, VBE1_C0_V, VBE1_C1_V, VBE1_C2_V);
-        dvbe = law(temp_c, DVBE_C0_V, DVBE_C1_V, DVBE_C2_V);
-        rptat_r3 = RPTAT_R3_CODE16 + RPTAT_R3_STEP * (int'(trim) - CENTRE_CODE);
-        vtrim = vbe1 + rptat_r3 * dvbe + K_VDD * (vdd - VDD_NOMINAL_V);
-        k_range = range_sel ? K_RANGE_2V4 : K_RANGE_1V2;
-        vos_buffer = range_sel ? VOS_BUFFER_2V4_V : VOS_BUFFER_1V2_V;
-        vref_static = k_range * (vtrim + vos_buffer);
-    end
+    assign vbe1 = law(temp_c, VBE1_C0_V, VBE1_C1_V, VBE1_C2_V);
+    assign dvbe = law(temp_c, DVBE_C0_V, DVBE_C1_V, DVBE_C2_V);
+    assign rptat_r3 = RPTAT_R3_CODE16 + RPTAT_R3_STEP * (int'(trim) - CENTRE_CODE);
+    assign vtrim = vbe1 + rptat_r3 * dvbe + K_VDD * (vdd - VDD_NOMINAL_V);
+    assign k_range = range_sel ? K_RANGE_2V4 : K_RANGE_1V2;
+    assign vos_buffer = range_sel ? VOS_BUFFER_2V4_V : VOS_BUFFER_1V2_V;
+    assign vref_static = k_range * (vtrim + vos_buffer);
 
-    // clock half period, from the last two edges
+    // chopper clock
+    logic divided = 1'b0;
+    logic chop;
+
+    always @(posedge clk or negedge en)
+        if (!en)
+            divided <= 1'b0;
+        else
+            divided <= !divided;
+
+    assign chop = clkdiv ? divided : clk;
+
+    // wake-up
+    realtime wake_time = 0.0;
+
+    always @(posedge en)
+        wake_time = $realtime + WAKE_NS;
+
+    // chopper half period, from the last two edges
     realtime edge_time = 0.0;
     realtime half_period = 0.0;
     int edges = 0;
 
-    always @(clk) begin
+    always @(chop) begin
         if (edges > 0)
             half_period = $realtime - edge_time;
         edge_time = $realtime;
@@ -91,23 +114,26 @@ module hulref #(
             edges = edges + 1;
     end
 
-    // The triangle rises while clk is high and falls while it is low. It is drawn in steps of
+    // The triangle rises while chop is high and falls while it is low. It is drawn in steps of
     // RIPPLE_STEP_NS, and it is zero until two edges have set the period and once the clock
-    // has stopped for a whole period.
+    // has stopped for a whole period. The same steps end the wake-up delay.
     bit refresh = 1'b0;
     always #(RIPPLE_STEP_NS) refresh = !refresh;
 
     real ripple, share;
 
-    always @(refresh or vref_static or k_range) begin
+    always @(refresh or vref_static or k_range or en) begin
         ripple = 0.0;
         if (edges == 2 && half_period > 0.0 && $realtime - edge_time < 2.0 * half_period) begin
             share = ($realtime - edge_time) / half_period;
             if (share > 1.0)
                 share = 1.0;
-            ripple = RIPPLE_PP_PCT / 100.0 * vref_static * (clk ? share - 0.5 : 0.5 - share);
+            ripple = RIPPLE_PP_PCT / 100.0 * vref_static * (chop ? share - 0.5 : 0.5 - share);
         end
-        vref = vref_static + k_range * RESIDUAL_V + ripple;
+        if (en && $realtime >= wake_time)
+            vref = vref_static + k_range * RESIDUAL_V + ripple;
+        else
+            vref = 0.0;
     end
 
 endmodule
