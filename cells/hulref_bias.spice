@@ -69,6 +69,16 @@ XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=54
 XMsense sense gate rs10 rs10 sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* power-down
+* With en low the pass gate and the PMOS biases go to vdd and the NMOS biases to vss, so every copy and the amplifier stop.
+XMenp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMog gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off-leakage 1.8 pA at fast_hot, pd bench
+XMop vbp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMopc vbpc en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMon vbn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off-leakage 15 pA at fast_hot, pd bench
+XMonc vbnc enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire load estimate
 Cw_gate gate vss 20f
 Cw_top top vss 20f
@@ -77,5 +87,6 @@ Cw_vbnc vbnc vss 10f
 Cw_vbp vbp vss 10f
 Cw_vbpc vbpc vss 10f
 Cw_vbm vbm vss 10f
+Cw_enb enb vss 5f
 
 .ends hulref_bias

@@ -66,10 +66,16 @@ XMsd csw range_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.2
 XMinvp range_b range_sel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvn range_b range_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* power-down
+XMenp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoo out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off-leakage 15 pA at fast_hot in the 2.4 V range, pd bench
+
 * wire load estimate
 Cw_tail tail vss 5f
 Cw_o1 o1 vss 5f
 Cw_comp comp vss 10f
 Cw_out out vss 20f
+Cw_enb enb vss 5f
 
 .ends hulref_buffer

@@ -9,7 +9,7 @@ XMsm3 kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd
 XMsm4 kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * weak pull-up on kick
-XMu1 u1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; four in series give about 0.4 uA, so kick falls once the sense passes about 0.1 uA
+XMu1 u1 enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; four in series give about 0.4 uA, so kick falls once the sense passes about 0.1 uA; the first is cut in power-down
 XMu2 u2 vss u1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMu3 u3 vss u2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMu4 kick vss u3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -18,6 +18,12 @@ XMu4 kick vss u3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd
 XMip kickb kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* power-down
+* kick is held low while en is low, so the start-up neither fights the gate pull-up nor draws its pull-up current, and it starts again from there when en rises.
+XMenp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMok kick enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * kick devices
 XMkg gate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long so the pull-down stays near 10 uA
 XMkb vbn kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -25,5 +31,6 @@ XMkb vbn kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 p
 * wire load estimate
 Cw_kick kick vss 5f
 Cw_kickb kickb vss 5f
+Cw_enb enb vss 5f
 
 .ends hulref_startup

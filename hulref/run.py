@@ -27,6 +27,10 @@ STARTUP_TOLERANCE = 0.001
 STARTUP_FINAL_WINDOW = 0.05
 SUPPLY_REACHED = 0.999
 
+# A tenth of the start-up band
+WAKE_FINAL_PERIODS = 10
+WAKE_SETTLE_PPM = 100.0
+
 
 class RunError(Exception):
     pass
@@ -233,6 +237,53 @@ def post_startup(figures, data):
     return [("settle_ms", settle * 1e3), ("stuck", 0), ("vref_final", final)]
 
 
+def last_rise(time, level, threshold):
+    """Time of the last upward crossing of threshold, interpolated, or None."""
+    above = level >= threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rises) == 0:
+        return None
+    index = rises[-1]
+    fraction = (threshold - level[index]) / (level[index + 1] - level[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def post_wake(figures, data):
+    vdd_set, nominal, period, stop = need(
+        figures, "vdd_set", "vref_nominal", "chop_period", "sim_stop"
+    )
+    time, vref, enable = column(data, "time"), column(data, "v(vref)"), column(data, "v(en)")
+    if time[-1] < stop * (1 - 1e-9):
+        raise RunError(f"the transient stopped at {time[-1]} s, before {stop} s")
+    if enable[-1] < SUPPLY_REACHED * vdd_set:
+        raise RunError(f"en ends at {enable[-1]} V, not high")
+    rise = last_rise(time, enable, vdd_set / 2)
+    if rise is None:
+        raise RunError("en never rises")
+
+    # The span is short, so the last two windows must agree before the last one counts as final
+    span = WAKE_FINAL_PERIODS * period
+    final_start = time[-1] - span
+    if final_start - span < rise:
+        raise RunError("the span after the last en rise holds less than two final windows")
+    final = _measured(measure.chopped_average, time, vref, period, final_start, periods=WAKE_FINAL_PERIODS)
+    previous = _measured(
+        measure.chopped_average, time, vref, period, final_start - span, periods=WAKE_FINAL_PERIODS
+    )
+    if abs(final - nominal) > STARTUP_FINAL_WINDOW * abs(nominal):
+        raise RunError(f"VREF ends at {final} V, more than {STARTUP_FINAL_WINDOW:.0%} from {nominal} V")
+    settle_ppm = (final - previous) / final * 1e6
+    if abs(settle_ppm) > WAKE_SETTLE_PPM:
+        raise RunError(
+            f"VREF still moving at the end of the span: the last two windows differ by "
+            f"{settle_ppm:.3g} ppm, more than {WAKE_SETTLE_PPM:g} ppm"
+        )
+    settle = _measured(measure.settling_time, time, vref, final, STARTUP_TOLERANCE, rise, period)
+    if settle is None:
+        raise RunError("VREF is outside 0.1 % of its final average at the end of the span")
+    return [("settle_ms", settle * 1e3), ("vref_final", final), ("settle_ppm", settle_ppm)]
+
+
 def post_iq(figures, data):
     period, start = need(figures, "chop_period", "iq_start")
     time, current = column(data, "time"), column(data, "i(vdd)")
@@ -248,6 +299,7 @@ POSTS = {
     "chop": ("chop.txt", post_chop),
     "startup": ("startup.txt", post_startup),
     "iq": ("iq.txt", post_iq),
+    "wake": ("wake.txt", post_wake),
 }
 
 
