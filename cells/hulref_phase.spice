@@ -1,13 +1,15 @@
 * hulref_phase: non-overlapping phases for the input chopper, crossing drive for the output chopper
 .subckt hulref_phase vdd vss clk en clkdiv ph1 ph2 sw swb
 
-* Schmitt trigger input
-XMsn1 sn clk vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long to keep the crowbar current low on slow edges
+* Schmitt trigger input, gated by en
+XMsn0 sn0 en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wide so the trip point barely moves
+XMsn1 sn clk sn0 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long to keep the crowbar current low on slow edges
 XMsn2 s clk sn vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsn3 vdd s sn vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsp1 sp clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsp2 s clk sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsp3 vss s sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsp0 s en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input buffer
 XMbn c s vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -19,17 +21,21 @@ XMap c vss a vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 XMbbn b c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbbp b c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase 1 NAND
+* phase 1 NAND, low while en is low
 XMg1n1 x1 a g1m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1n2 g1m f2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n2 g1m f2 g1e vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n3 g1e en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wide so the gap barely moves
 XMg1p1 x1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg1p2 x1 f2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p3 x1 en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase 2 NAND
+* phase 2 NAND, low while en is low
 XMg2n1 x2 b g2m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2n2 g2m f1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2n2 g2m f1 g2e vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2n3 g2e en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMg2p1 x2 b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg2p2 x2 f1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p3 x2 en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase 1 split
 XMt1n x1 vdd t1 vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; pass gate against the inverter so ph1 and ph1b switch together
