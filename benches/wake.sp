@@ -19,6 +19,7 @@ Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
+* The transient starts from the operating point with en low, as after a long power-down
 Ven en 0 PWL(0 0 {en_rise} 0 {en_rise + 10n} {vdd} {drop_start} {vdd} {drop_start + 10n} {drop_level} {drop_end} {drop_level} {drop_end + 10n} {vdd})
 Vclkdiv clkdiv 0 0
 Vrs range_sel 0 {vdd*range_sel}

@@ -27,7 +27,7 @@ STARTUP_TOLERANCE = 0.001
 STARTUP_FINAL_WINDOW = 0.05
 SUPPLY_REACHED = 0.999
 
-# A tenth of the start-up band
+# The last two windows of a wake run must agree within a tenth of the start-up band
 WAKE_FINAL_PERIODS = 10
 WAKE_SETTLE_PPM = 100.0
 
