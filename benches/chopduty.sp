@@ -5,7 +5,9 @@ hulref chopduty: residual offset with the clock duty at an end of its stated ran
 
 * supply, clock, static pins
 Vdd vdd 0 {vdd}
-Vclk clksrc 0 dc 0 PULSE(0 {vdd} 0 10n 10n {duty*5u-10n} 5u)
+* clkdiv mode: clk at twice the chopping frequency, its first edge after clkdiv has risen
+.param clock_period = {5u/(1 + clkdiv)}
+Vclk clksrc 0 dc 0 PULSE(0 {vdd} {20n*clkdiv} 10n 10n {duty*clock_period - 10n} {clock_period})
 Rclk clksrc clk 1k
 Cclk clk 0 2p
 Vt0 trim0 0 0
@@ -14,7 +16,7 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 Ven en 0 {vdd}
-Vclkdiv clkdiv 0 0
+Vclkdiv clkdiv 0 dc 0 PULSE(0 {vdd*clkdiv} 2n 1n 1n 1 2)
 Vrs range_sel 0 {vdd*range_sel}
 
 xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
@@ -36,7 +38,7 @@ set wr_vecnames
 set filter = ( gate xota.out xota.rf1 xota.rf2 xota.rf3 xota.rf4 xota.rf5 xota.rf6 xota.rf7 xota.rf8 xota.rf9 )
 set names = ( gate out rf1 rf2 rf3 rf4 rf5 rf6 rf7 rf8 rf9 )
 
-* static phases
+* static phases, with clkdiv low since a static clk picks no phase through the divider
 alter vclk dc = $&vdd_set
 op
 let static_high = v(vref)
