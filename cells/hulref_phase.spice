@@ -10,6 +10,9 @@ XMsp1 sp clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd
 XMsp2 s clk sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsp3 vss s sp vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsp0 s en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsc1 sn0 en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; inner nodes held at vdd in power-down, so clk only meets fixed nodes
+XMsc2 sn en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsc3 sp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * divider clear while en or clkdiv is low
 XMr1n clr en rm vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +70,7 @@ XMap c vss a vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 XMbbn b c vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbbp b c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase 1 NAND, low while en is low
+* phase 1 NAND, en holds ph1 low
 XMg1n1 x1 a g1m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg1n2 g1m f2 g1e vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg1n3 g1e en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wide so the gap barely moves
@@ -75,7 +78,7 @@ XMg1p1 x1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.
 XMg1p2 x1 f2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg1p3 x1 en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase 2 NAND, low while en is low
+* phase 2 NAND, en holds ph2 low
 XMg2n1 x2 b g2m vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg2n2 g2m f1 g2e vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg2n3 g2e en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
