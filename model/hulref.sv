@@ -47,8 +47,10 @@ module hulref #(
     // ripple drawing step
     parameter real RIPPLE_STEP_NS = 50.0,
 
-    // from en rising to vref within 0.1 % of its final value
-    parameter real WAKE_NS = 200000.0
+    // From en rising to vref within 0.1 % of its final average: 0.2121 ms at tt in both ranges
+    // (signoff sim signoff/hulref.toml wake --corner tt, extracted core and schematic leaves).
+    // The same run gave 0.1947 ms at fast_hot and 0.2499 ms at slow_cold.
+    parameter real WAKE_NS = 212110.0
 ) (
     input  real        vdd,          // V
     input  real        temp_c,       // C
