@@ -219,3 +219,47 @@ Model sweep without its trim point
 ----------------------------------
 The first ``make model-sweep`` failed, because its 5 C grid has no 27 C point and the product's
 trim reads VREF at 27 C. The sweep's grid now adds 27 C.
+
+Power-down current with the clock running
+-----------------------------------------
+With the bias, start-up and buffer powered down but clk still reaching the phase generator, the
+Schmitt trigger, the phase gates and both choppers kept switching and drew 0.60 uA at 200 kHz
+and 1.20 uA at 400 kHz (tt, pd bench), against 0.1 uA. clk is now gated by en inside the
+Schmitt trigger, and the supply current with en low is below 8 nA at every corner and clock.
+
+Schmitt trigger nodes swinging in power-down
+--------------------------------------------
+Cutting only the Schmitt trigger's NMOS stack with en left its inner nodes following a running
+clk, by up to 1.6 V at fast_hot with 400 kHz (0.15 nA on the phase generator alone). Three PMOS
+devices on en now hold those nodes at vdd, and the largest swing left is 29 mV.
+
+Divider output named like the chopper latch
+-------------------------------------------
+The divider's flip-flop output was first named q, which is also the output chopper latch's net
+in hulref_phase. The two joined, the divider never toggled (q sat at 0.40 V) and the operating
+point needed gmin stepping. Every net of the divider now starts with d (dq, dqb, dm1 and so on).
+
+Phase bench step noise
+----------------------
+With ngspice's default truncation error, phase_margin at slow_cold moved by 0.88 ns for a
+circuit change whose effect was 0.04 ns at a 0.1 ns step. The phase deck now sets trtol=1,
+which gives the 0.1 ns-step figures within 0.05 ns for about 10 % more CPU time.
+
+Microvolt figures refused by the sign-off
+-----------------------------------------
+signoff would not judge VREF in power-down, 0.009 mV against 10 mV, because a figure that small
+looks like a missing unit prefix. The figure is right, so the pd bench lists it, and the
+power-down current in uA, under ``as_printed``.
+
+Switch leakage read from the device
+-----------------------------------
+The kit's BSIM4 drain current leaves out the drain junction, which is most of an off switch's
+leakage at 85 C. The pd bench takes |id - ibd| for each power-down switch, which agreed with
+the current of a voltage source in a one-device deck (13.0 pA both ways at fast_hot).
+
+New devices moving the mismatch draws
+-------------------------------------
+hulref_phase is the first instance of the top level, so adding devices to it moved every later
+block's mismatch draw under the same seed. Sample 1 at tt went from an unchopped offset of
+-1.09 mV to +19.2 mV. Figures taken under mismatch before and after an edit of a leaf are
+therefore different samples, and the CI figures of this revision are a new set of 16 and 24.
