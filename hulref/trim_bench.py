@@ -25,7 +25,6 @@ RANGE_SOURCE = "vrange"
 ENABLE_SOURCE = "ven"
 DIVIDER_SOURCE = "vclkdiv"
 TRIM_SOURCES = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4")
-TEMP_SCALE = "temp-sweep"
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
@@ -34,6 +33,14 @@ TC_SUPPLY = 3.3
 # 10 C steps, with the hot end of the range as a point of its own
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 80, 10
 TEMP_HOT = 85.0
+SWEEP_TEMPS = tuple(float(temp) for temp in range(TEMP_START, TEMP_STOP + 1, TEMP_STEP)) + (TEMP_HOT,)
+
+# Direct Newton never converges on the whole circuit at static pins, not even
+# from the solution of a neighbouring point, so every operating point ends in
+# dynamic gmin stepping, which starts again from zero. We skip the direct try
+# (100 wasted iterations) and take every point as its own op, since a dc sweep
+# adds 50 more at each step before it falls back to the same stepping.
+GMIN_ONLY = "option noopiter"
 NOMINAL_1V2 = 1.2
 
 # The core is running when the resistor from b to e2 carries at least half
@@ -59,6 +66,7 @@ class TrimBench:
     def __init__(self, session):
         self.session = session
         self.kick_max = -math.inf
+        self.session.command(GMIN_ONLY)
 
     def alter(self, source, value):
         self.session.command(f"alter {source} dc={value:.6g}")
@@ -104,27 +112,20 @@ class TrimBench:
 
     def static_sweep(self, vdd, code, range_sel):
         """Mean VREF of the two static clock phases over temperature."""
-        grid = np.arange(TEMP_START, TEMP_STOP + TEMP_STEP / 2, TEMP_STEP, dtype=float)
+        temps = np.array(SWEEP_TEMPS)
         phases = []
         for clock_high in (True, False):
             where = f"at {vdd:g} V, clk {'high' if clock_high else 'low'}"
             self.set_pins(vdd, clock_high, code, range_sel)
-            self.session.command(f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}")
-            temps = self.vector(TEMP_SCALE)
-            if temps.shape != grid.shape or not np.allclose(temps, grid):
-                raise BenchError(f"temperature sweep returned {len(temps)} points, expected {len(grid)}")
-            self.check_core(temps, where)
-            values = self.vector(VREF_NODE)
-            if values.shape != grid.shape:
-                raise BenchError(f"{VREF_NODE} has {len(values)} points, expected {len(grid)}")
-            self.kick_max = max(self.kick_max, float(np.max(self.vector(START_KICK_NODE))))
-
-            self.session.command(f"option temp={TEMP_HOT:g}")
-            self.session.command("op")
-            self.check_core(TEMP_HOT, where)
-            phases.append(np.append(values, self.vector(VREF_NODE)[0]))
-            self.kick_max = max(self.kick_max, float(self.vector(START_KICK_NODE)[0]))
-        return np.append(grid, TEMP_HOT), (phases[0] + phases[1]) / 2
+            values = []
+            for temp in temps:
+                self.session.command(f"option temp={temp:g}")
+                self.session.command("op")
+                self.check_core(temp, where)
+                values.append(float(self.vector(VREF_NODE)[0]))
+                self.kick_max = max(self.kick_max, float(self.vector(START_KICK_NODE)[0]))
+            phases.append(np.array(values))
+        return temps, (phases[0] + phases[1]) / 2
 
     def run(self, range_sel):
         vref16 = self.static_op(TRIM_VDD, trim.CENTRE_CODE, 0)
