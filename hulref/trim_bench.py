@@ -35,13 +35,13 @@ TEMP_START, TEMP_STOP, TEMP_STEP = -40, 80, 10
 TEMP_HOT = 85.0
 SWEEP_TEMPS = tuple(float(temp) for temp in range(TEMP_START, TEMP_STOP + 1, TEMP_STEP)) + (TEMP_HOT,)
 
-# Direct Newton never converges on the whole circuit at static pins, not even
-# from the solution of a neighbouring point, so every operating point ends in
-# dynamic gmin stepping, which starts again from zero. We skip the direct try
-# (100 wasted iterations) and take every point as its own op, since a dc sweep
-# adds 50 more at each step before it falls back to the same stepping.
-GMIN_ONLY = "option noopiter"
 NOMINAL_1V2 = 1.2
+
+# Newton never converges on the whole circuit at static pins, even from a
+# neighbouring solution, so every point ends in gmin stepping from zero. We skip
+# the direct try, and take each temperature as its own op because a dc sweep
+# spends another 50 iterations on its predictor before the same stepping.
+GMIN_ONLY = "option noopiter"
 
 # The core is running when the resistor from b to e2 carries at least half
 # its design PTAT voltage (0.058 V at 300.15 K)
