@@ -1,5 +1,6 @@
 hulref startup: supply ramp from 0 V to VREF within 0.1 % of its final average
 .include cells/hulref.spice
+.options klu
 * The clock comes from the same supply as the part, so its swing follows the ramp
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vunit unit 0 PULSE(0 1 0 10n 10n {2.5u-10n} 5u)
@@ -19,7 +20,8 @@ xdut vdd 0 clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref hulref
 Cload vref 0 100p
 .csparam vdd_set = {vdd}
 .csparam ramp_cross = {ramp*3.0/vdd}
-.csparam sim_stop = {ramp + 1.3m}
+* The post-processing fails the run unless VREF is settled 0.1 ms before the end
+.csparam sim_stop = {ramp + 0.5m}
 .csparam vref_nominal = {1.2*(1+range_sel)}
 
 .control

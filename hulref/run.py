@@ -22,8 +22,11 @@ DUPLICATE_TOLERANCE = 1e-5
 # The last two chop windows must agree within this share of VREF
 CHOP_SETTLE_PPM = 8.0
 
+# VREF must be in its 0.1 % band before the last two windows of 10 periods,
+# and those two must agree within a tenth of the band
 STARTUP_FINAL_PERIODS = 10
 STARTUP_TOLERANCE = 0.001
+STARTUP_WINDOWS_AGREE = 0.1
 STARTUP_FINAL_WINDOW = 0.05
 SUPPLY_REACHED = 0.999
 
@@ -217,20 +220,34 @@ def post_startup(figures, data):
     if vdd[-1] < SUPPLY_REACHED * vdd_set:
         raise RunError(f"the supply ends at {vdd[-1]} V and never reached {vdd_set} V")
 
-    final_start = time[-1] - STARTUP_FINAL_PERIODS * period
-    final = _measured(
-        measure.chopped_average, time, vref, period, final_start, periods=STARTUP_FINAL_PERIODS
+    # The span is short, so a start that has not settled fails the run instead of
+    # printing a figure that the limit might pass.
+    span = STARTUP_FINAL_PERIODS * period
+    final_start = time[-1] - span
+    final = _measured(measure.chopped_average, time, vref, period, final_start, periods=STARTUP_FINAL_PERIODS)
+    previous = _measured(
+        measure.chopped_average, time, vref, period, final_start - span, periods=STARTUP_FINAL_PERIODS
     )
-    settle = None
-    if abs(final - nominal) <= STARTUP_FINAL_WINDOW * abs(nominal):
-        settle = _measured(
-            measure.settling_time, time, vref, final, STARTUP_TOLERANCE, ramp_cross, period
+    if abs(final - nominal) > STARTUP_FINAL_WINDOW * abs(nominal):
+        raise RunError(
+            f"VREF ends at {final:.6g} V, more than {STARTUP_FINAL_WINDOW:.0%} from {nominal:g} V: "
+            "the start-up is stuck"
         )
-
-    # A stuck start reports the whole simulated span, which fails the limit
-    if settle is None:
-        return [("settle_ms", (stop - ramp_cross) * 1e3), ("stuck", 1), ("vref_final", final)]
-    return [("settle_ms", settle * 1e3), ("stuck", 0), ("vref_final", final)]
+    drift = abs(final - previous) / abs(final)
+    if drift > STARTUP_WINDOWS_AGREE * STARTUP_TOLERANCE:
+        raise RunError(
+            f"VREF still moving at {time[-1] * 1e3:.4g} ms: the last two windows of "
+            f"{STARTUP_FINAL_PERIODS} periods differ by {drift:.3%}, more than "
+            f"{STARTUP_WINDOWS_AGREE * STARTUP_TOLERANCE:.3%}"
+        )
+    settle = _measured(measure.settling_time, time, vref, final, STARTUP_TOLERANCE, ramp_cross, period)
+    settled_by = time[-1] - 2 * span
+    if settle is None or ramp_cross + settle > settled_by:
+        raise RunError(
+            f"VREF not within {STARTUP_TOLERANCE:.1%} of its final {final:.6g} V by "
+            f"{settled_by * 1e3:.4g} ms, the start of the last two windows"
+        )
+    return [("settle_ms", settle * 1e3), ("vref_final", final), ("drift_ppm", drift * 1e6)]
 
 
 def post_iq(figures, data):

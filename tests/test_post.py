@@ -70,3 +70,27 @@ def test_cli_exit_codes(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1
     assert "hulref.post:" in bad.stderr
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def copy_startup_run(folder, name):
+    (folder / "run.log").write_text((CASES / f"{name}.log").read_text())
+    (folder / "startup.txt").write_text((CASES / f"{name}.txt").read_text())
+
+
+def test_startup_too_slow_for_its_span_fails(tmp_path):
+    # VREF rises with a 60 us time constant and is still 0.7 % low at the end
+    copy_startup_run(tmp_path, "startup_slow")
+    with pytest.raises(RunError, match="still moving"):
+        post.post("startup", tmp_path)
+
+
+def test_startup_too_slow_prints_no_figure(tmp_path):
+    copy_startup_run(tmp_path, "startup_slow")
+    result = subprocess.run([sys.executable, "-m", "hulref.post", "startup", "--folder", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "still moving" in result.stderr

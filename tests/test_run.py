@@ -242,22 +242,45 @@ def rising(t):
 def test_startup_known_answer():
     results = startup_case(rising)
     settle = TAU * math.log(TAU / PERIOD * (math.exp(PERIOD / TAU) - 1) / 0.001)
-    assert results["stuck"] == 0
     assert results["settle_ms"] == pytest.approx(settle * 1e3, rel=5e-3)
     assert results["vref_final"] == pytest.approx(1.2, abs=1e-6)
+    assert results["drift_ppm"] < 1
 
 
-def test_startup_stuck_low():
-    results = startup_case(lambda t: np.full_like(t, 0.3))
-    assert results["stuck"] == 1
-    assert results["settle_ms"] == pytest.approx((STOP - RAMP_CROSS) * 1e3, rel=1e-12)
-    assert results["vref_final"] == pytest.approx(0.3)
+def test_startup_stuck_low_fails():
+    with pytest.raises(RunError, match="stuck"):
+        startup_case(lambda t: np.full_like(t, 0.3))
 
 
-def test_startup_still_drifting_is_stuck():
-    results = startup_case(lambda t: 1.1 + 50 * t)
-    assert results["stuck"] == 1
-    assert results["settle_ms"] == pytest.approx((STOP - RAMP_CROSS) * 1e3, rel=1e-12)
+def test_startup_still_drifting_fails():
+    with pytest.raises(RunError, match="still moving"):
+        startup_case(lambda t: 1.1 + 50 * t)
+
+
+def test_startup_slow_drift_near_the_band_fails():
+    # 0.02 % between the last two windows, twice what they may differ by
+    with pytest.raises(RunError, match="still moving"):
+        startup_case(lambda t: rising(t) + 1.2 * 0.0002 / 100e-6 * t)
+
+
+def step_up(flat_from):
+    # 0.1 V below its final level until one period before flat_from
+    return lambda t: 1.2 - 0.1 * ((flat_from - t) / PERIOD).clip(0, 1)
+
+
+def test_startup_settling_into_the_last_windows_fails():
+    # Flat before the last two windows, so they agree exactly, but the
+    # one-period average enters the band only after they begin
+    flat_from = STOP - 2 * 10 * PERIOD - 0.5 * PERIOD
+    with pytest.raises(RunError, match="not within 0.1%"):
+        startup_case(step_up(flat_from))
+
+
+def test_startup_settling_just_before_the_last_windows_passes():
+    flat_from = STOP - 2 * 10 * PERIOD - 1.5 * PERIOD
+    results = startup_case(step_up(flat_from))
+    assert results["vref_final"] == pytest.approx(1.2, abs=1e-9)
+    assert (RAMP_CROSS + results["settle_ms"] * 1e-3) < STOP - 20 * PERIOD
 
 
 def test_startup_supply_never_reached():
