@@ -1,4 +1,5 @@
 hulref static: whole circuit at static pins, for the trim search, its sweeps and the model fit
+.options klu
 Vdd vdd 0 {vdd}
 Vclk clk 0 0
 Vtrim0 trim0 0 0
