@@ -1,7 +1,7 @@
 hulref chop: residual offset and ripple with the choppers running, 100 pF
 .include cells/hulref.spice
 * Tight tolerances here alone, since the figure is tens of microvolts on 1.2 V
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 klu
 
 * supply, clock, static pins
 Vdd vdd 0 {vdd}
@@ -75,12 +75,16 @@ end
 reset
 
 * chopping
+* reltol 1e-4 halves the transient's time and moved no figure by more than 1 uV,
+* while 3e-4 and looser, or a looser vntol and abstol, moved the offset by up to 9 uV.
+* At 175 us the slowest of the 16 samples has its last two windows 2 ppm apart.
+option reltol=1e-4
 save vref
-tran 5n 200u 0 20n
+tran 5n 175u 0 20n
 wrdata chop.txt v(vref)
 let chop_period = 5u
 let chop_periods = 5
-let chop_stop = 200u
+let chop_stop = 175u
 print chop_period chop_periods chop_stop
 .endc
 .end
