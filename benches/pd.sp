@@ -1,5 +1,6 @@
 hulref pd: supply current and VREF with en low, switch leakage with en high
 .include cells/hulref.spice
+.options klu
 
 * clock cases: 0 is 200 kHz, 1 is 400 kHz with clkdiv high, 2 holds clk high, 3 holds it low
 .param clk_period = {clock == 1 ? 2.5u : 5u}

@@ -1,5 +1,6 @@
 hulref wake: en rises with the supply steady, then VREF within 0.1 % of its final average
 .include cells/hulref.spice
+.options klu
 
 * With restart = 1, en falls again in the middle of the start-up and rises once more
 .param en_rise = 5u
