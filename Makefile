@@ -34,7 +34,7 @@ crossings: layout
 
 # residual offset at both ends of the stated clock duty, over mismatch, outside CI
 chopduty: layout
-	signoff run sweeps/chopduty.toml
+	signoff run sweeps/chopduty.toml -j 2
 
 # the real-number model over every code, temperature and supply at each corner, tables in doc/
 model-sweep: layout
