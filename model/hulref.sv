@@ -35,13 +35,14 @@ module hulref #(
     parameter real VOS_BUFFER_1V2_V = 5.090631e-05,
     parameter real VOS_BUFFER_2V4_V = 4.953538e-05,
 
-    // Chopped residual at VTRIM: -0.02 mV at VREF, the mean over 16 mismatch samples at tt in
-    // the 1.2 V range, from the last CI run (hulref, section Results)
-    parameter real RESIDUAL_V = -0.02e-3,
+    // Chopped residual at VTRIM: -0.15 mV at VREF, the mean over 16 mismatch samples at tt in
+    // the 1.2 V range, from the last CI run (hulref, section Results). Samples 17 to 32 of the
+    // same draws give -0.04 mV.
+    parameter real RESIDUAL_V = -0.15e-3,
 
     // Ripple in % of VREF, peak-to-peak over whole clock periods: the worst corner without
     // mismatch in the same CI run (fast_hot, 1.2 V range). Its worst mismatch sample reached
-    // 0.0377 % (tt, 2.4 V range).
+    // 0.0226 % (tt, 2.4 V range).
     parameter real RIPPLE_PP_PCT = 0.0046,
 
     // ripple drawing step

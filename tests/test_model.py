@@ -183,9 +183,9 @@ def test_icarus_runs_the_equations(tmp_path):
     for record, point in zip(records, points):
         static = fit.vref_static(*point)
         assert record["vref_static"] == pytest.approx(static, abs=2e-9)
-        # chopped mean: the residual of -0.02 mV at VTRIM through the buffer
+        # chopped mean: the residual of -0.15 mV at VTRIM through the buffer
         gain = fit.k_range[point[3]]
-        assert record["vref"] - record["vref_static"] == pytest.approx(-0.02e-3 * gain, abs=5e-9)
+        assert record["vref"] - record["vref_static"] == pytest.approx(-0.15e-3 * gain, abs=5e-9)
         # triangle of 0.0046 % p-p, sampled a step short of its peaks
         assert record["vref_pp"] == pytest.approx(0.0046e-2 * static, rel=0.03)
 
