@@ -263,3 +263,39 @@ hulref_phase is the first instance of the top level, so adding devices to it mov
 block's mismatch draw under the same seed. Sample 1 at tt went from an unchopped offset of
 -1.09 mV to +19.2 mV. Figures taken under mismatch before and after an edit of a leaf are
 therefore different samples, and the CI figures of this revision are a new set of 16 and 24.
+
+Trim operating points restarting from zero
+------------------------------------------
+Newton never converges on the whole circuit at static pins, not even from a converged solution
+after a 1 uV step on a pin or a 0.0005 C step in temperature, so every operating point of the
+trim bench ended in dynamic gmin stepping from zero. Looser reltol, vntol or abstol, KLU and
+bypass did not change that. With every top-level net forced but one, the failure came back only
+when d1, sw or swb was left free, and each leaf alone converged directly. Each point of a dc
+temperature sweep therefore spent 50 predictor and 100 direct iterations before the same
+stepping. The bench now skips the direct try (option noopiter), takes one op a temperature and
+runs on KLU, which cut 25 to 35 % of each run with every figure within 2e-7 of its value before.
+The cause of the failing Newton step is not found. option gshunt=1e-12 moves the static VREF by
+33 uV and 1e-9 by 27 mV, so some node of the cells has almost no DC path.
+
+Nodesets reaching a wrong operating point
+-----------------------------------------
+With .nodeset on every node from the 27 C, clk-high, code-16 solution, some operating points
+finished in about 8 iterations, but the clk-high point at code 15 ended 1.1 mV from the
+gmin-stepping solution with no warning. Fixed gmin stepping (gminsteps=3) reached VREF between
+0.36 and 0.52 V. Both were dropped, and only dynamic gmin stepping from zero is used.
+
+Chop tolerances that move the residual
+--------------------------------------
+Relaxing the chop transient's reltol to 3e-4 or more, or vntol and abstol, moved the chopped
+offset by up to 9 uV, and not steadily with the tolerance, so none of those settings could be
+trusted. The transient now runs at reltol 1e-4 on KLU after the static phases at 1e-5, which
+moved no figure by more than 1.05 uV over five samples and halved its time. It stops at 175 us,
+where the slowest of the 16 samples has its last two windows 2 ppm apart against 8 ppm. At
+150 us that sample was 5.8 ppm apart, too close to the check.
+
+Start-up span
+-------------
+The start-up bench ran to 1.3 ms after its ramp, although every start settled within 0.24 ms of
+the supply passing 3.0 V. It now stops 0.5 ms after the ramp, and a start that is not within
+0.1 % of its final average before the last two windows of ten periods, or whose two windows
+differ by more than 0.01 %, fails the run instead of printing the span.
