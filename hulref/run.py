@@ -183,6 +183,15 @@ def _measured(function, *args, **kwargs):
 
 # Post-processing
 
+def last_two_windows(time, values, period, periods):
+    """Chopped averages of the last window of whole periods and of the window before it."""
+    span = periods * period
+    start = time[-1] - span
+    last = _measured(measure.chopped_average, time, values, period, start, periods=periods)
+    before = _measured(measure.chopped_average, time, values, period, start - span, periods=periods)
+    return last, before, start
+
+
 def post_chop(figures, data):
     period, periods, stop, high, low = need(
         figures, "chop_period", "chop_periods", "chop_stop", "static_high", "static_low"
@@ -192,10 +201,7 @@ def post_chop(figures, data):
         raise RunError(f"the transient stopped at {time[-1]} s, before {stop} s")
 
     # figure from the last window, settling judged against the one before
-    span = periods * period
-    last_start = time[-1] - span
-    average = _measured(measure.chopped_average, time, vref, period, last_start, periods=periods)
-    previous = _measured(measure.chopped_average, time, vref, period, last_start - span, periods=periods)
+    average, previous, last_start = last_two_windows(time, vref, period, periods)
     ripple = _measured(measure.ripple_pp, time, vref, period, last_start, periods=periods)
     if average <= 0:
         raise RunError(f"chopped VREF average is {average} V")
@@ -226,12 +232,7 @@ def post_startup(figures, data):
 
     # The span is short, so a start that has not settled fails the run instead of
     # printing a figure that the limit might pass.
-    span = STARTUP_FINAL_PERIODS * period
-    final_start = time[-1] - span
-    final = _measured(measure.chopped_average, time, vref, period, final_start, periods=STARTUP_FINAL_PERIODS)
-    previous = _measured(
-        measure.chopped_average, time, vref, period, final_start - span, periods=STARTUP_FINAL_PERIODS
-    )
+    final, previous, final_start = last_two_windows(time, vref, period, STARTUP_FINAL_PERIODS)
     if abs(final - nominal) > STARTUP_FINAL_WINDOW * abs(nominal):
         raise RunError(
             f"VREF ends at {final:.6g} V, more than {STARTUP_FINAL_WINDOW:.0%} from {nominal:g} V: "
@@ -245,7 +246,7 @@ def post_startup(figures, data):
             f"{STARTUP_WINDOWS_AGREE * STARTUP_TOLERANCE:.3%}"
         )
     settle = _measured(measure.settling_time, time, vref, final, STARTUP_TOLERANCE, ramp_cross, period)
-    settled_by = time[-1] - 2 * span
+    settled_by = final_start - STARTUP_FINAL_PERIODS * period
     if settle is None or ramp_cross + settle > settled_by:
         raise RunError(
             f"VREF not within {STARTUP_TOLERANCE:.1%} of its final {final:.6g} V by "
@@ -279,14 +280,9 @@ def post_wake(figures, data):
         raise RunError("en never rises")
 
     # The span is short, so the last two windows must agree before the last one counts as final
-    span = WAKE_FINAL_PERIODS * period
-    final_start = time[-1] - span
-    if final_start - span < rise:
+    if time[-1] - 2 * WAKE_FINAL_PERIODS * period < rise:
         raise RunError("the span after the last en rise holds less than two final windows")
-    final = _measured(measure.chopped_average, time, vref, period, final_start, periods=WAKE_FINAL_PERIODS)
-    previous = _measured(
-        measure.chopped_average, time, vref, period, final_start - span, periods=WAKE_FINAL_PERIODS
-    )
+    final, previous, _ = last_two_windows(time, vref, period, WAKE_FINAL_PERIODS)
     if abs(final - nominal) > STARTUP_FINAL_WINDOW * abs(nominal):
         raise RunError(f"VREF ends at {final} V, more than {STARTUP_FINAL_WINDOW:.0%} from {nominal} V")
     settle_ppm = (final - previous) / final * 1e6
