@@ -36,8 +36,17 @@ Pins
      - ground and substrate
    * - clk
      - input
-     - vdd, 200 kHz
-     - chopper clock, duty 50 +/- 0.5 %
+     - vdd, 200 or 400 kHz
+     - chopper clock: 200 kHz at a duty of 50 +/- 0.5 % with clkdiv low, or 400 kHz at a duty
+       of 25 to 75 % with clkdiv high
+   * - en
+     - input
+     - vdd, static
+     - high is on, low powers hulref down and pulls vref to vss
+   * - clkdiv
+     - input
+     - vdd, static
+     - high divides clk by two ahead of the phase generator
    * - trim0 to trim4
      - input
      - vdd, static
@@ -51,8 +60,9 @@ Pins
      - 1.2 or 2.4 V
      - buffered reference, up to 100 pF, no DC load
 
-The trim and range pins are static CMOS levels at vdd or vss. They were simulated only as
-static levels, never while changing.
+The trim, range, en and clkdiv pins are static CMOS levels at vdd or vss. The trim and range
+pins were simulated only as static levels, never while changing. en was simulated while
+changing (Power-down), and clkdiv only as a static level.
 
 Operating conditions
 --------------------
@@ -79,18 +89,30 @@ Operating conditions
      - 85
      - C
      -
-   * - clk frequency
+   * - clk frequency, clkdiv low
      -
      - 200
      -
      - kHz
-     - the only frequency simulated
-   * - clk duty
+     - the only frequency simulated in this mode
+   * - clk duty, clkdiv low
      - 49.5
      - 50
      - 50.5
      - %
      - see Clock
+   * - clk frequency, clkdiv high
+     -
+     - 400
+     -
+     - kHz
+     - the only frequency simulated in this mode
+   * - clk duty, clkdiv high
+     - 25
+     - 50
+     - 75
+     - %
+     - simulated at 30 and 70 %, see Clock
    * - clk source
      -
      -
@@ -140,10 +162,10 @@ table of runs below.
      - both ranges, 3.0 to 3.6 V, -40 to 85 C, 24 mismatch samples
      -
      - 0.259 / 0.263
-     - 0.609
+     - 0.584
      - %
      - at most 1
-     - 0.391
+     - 0.416
      - CI, T
    * - box-method coefficient after trim
      - tt, 1.2 V range, -40 to 85 C
@@ -158,14 +180,14 @@ table of runs below.
      - tt, 1.2 V range, 24 samples
      -
      -
-     - 30.2
+     - 48.4
      - ppm/C
      - at most 60
-     - 29.8
+     - 11.6
      - CI
    * - VREF error at code 16, chopped, untrimmed
      - both ranges, every corner
-     - -0.183
+     - -0.182
      - 0.033 / 0.030
      - 0.249
      - %
@@ -174,21 +196,21 @@ table of runs below.
      - CI, K
    * - residual offset at VREF, chopped, 3 sigma
      - tt, 1.2 V range, 16 samples
-     - -0.457
+     - -0.786
      -
      -
      - mV
      - -1 to 1
-     - 0.543
+     - 0.214
      - CI
    * - residual offset at VREF, chopped, worst sample
      - tt, 1.2 V range, 16 samples
+     - -0.724
      -
      -
-     - 0.414
      - mV
      - -1 to 1
-     - 0.586
+     - 0.276
      - CI
    * - residual offset at VREF, chopped, corners
      - 1.2 V range, no mismatch
@@ -203,28 +225,46 @@ table of runs below.
      - tt, 1.2 V range, 16 samples
      -
      -
-     - 31.8
+     - 27.4
      - mV
      - -1 to 1
-     - -30.8
+     - -26.4
      - CI
    * - residual offset at clk duty 49.5 and 50.5 %
      - tt, 1.2 V range, 4 samples
-     - -0.305
+     - -0.232
      -
-     -
+     - 0.209
      - mV
      - -1 to 1
-     - 0.695
+     - 0.768
      - D
+   * - residual offset, clkdiv high, clk duty 30 and 70 % at 400 kHz
+     - tt, 1.2 V range, 4 samples
+     - -0.189
+     -
+     - 0.122
+     - mV
+     - -1 to 1
+     - 0.811
+     - D
+   * - chopper phase asymmetry, clkdiv high, clk duty 30 and 70 % at 400 kHz
+     - every corner
+     -
+     - 0.0026
+     - 0.0057
+     - % of period
+     - at most 0.05
+     - 0.044
+     - CI
    * - ripple at VREF, peak to peak
      - both ranges, 100 pF, 16 samples
      -
      - 0.0039 / 0.0023
-     - 0.0377
+     - 0.0226
      - % of VREF
      - at most 0.15
-     - 0.112
+     - 0.127
      - CI, H
    * - supply rejection at 1 kHz
      - both ranges
@@ -239,10 +279,10 @@ table of runs below.
      - ramps of 10 us and 1 ms, both ranges
      -
      - 0.200 / 0.049
-     - 0.237
+     - 0.236
      - ms
      - at most 1
-     - 0.763
+     - 0.764
      - CI, P
    * - supply current
      - tt, 3.3 V, no DC load
@@ -253,6 +293,51 @@ table of runs below.
      - at most 120
      - 50.3
      - CI, K
+   * - supply current, en low
+     - every clock case, 1.2 V range
+     - 0.0007
+     - 0.0010
+     - 0.0075
+     - uA
+     - at most 0.1
+     - 0.0925
+     - CI
+   * - VREF 50 us after en falls
+     - both ranges
+     - 0.003
+     - 0.009 / 0.005
+     - 0.012
+     - mV
+     - at most 10
+     - 9.99
+     - CI
+   * - leakage of a power-down switch, en high
+     - fast_hot, pass gate, vbn and VREF
+     -
+     -
+     - 15.1
+     - pA
+     - at most 1000
+     - 985
+     - CI
+   * - wake-up from en rising to 0.1 % of final average
+     - both ranges
+     - 0.195
+     - 0.212 / 0.212
+     - 0.250
+     - ms
+     - at most 1
+     - 0.750
+     - CI
+   * - wake-up after en drops for 10 us during a start-up
+     - 1.2 V range, from the last rise
+     - 0.174
+     - 0.206
+     - 0.245
+     - ms
+     - at most 1
+     - 0.755
+     - CI
    * - output noise 10 Hz to 100 kHz, estimate (stretch)
      - 1.2 V range, static phases
      - 70.8
@@ -329,7 +414,7 @@ table of runs below.
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
 except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
 typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
-temperature). The worst ripple, 0.0377 %, is 0.90 mV in the 2.4 V range, against 3.6 mV
+temperature). The worst ripple, 0.0226 %, is 0.54 mV in the 2.4 V range, against 3.6 mV
 allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
 stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
 Noise and Clock.
@@ -370,13 +455,18 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
        SIGNOFF PASS); its tables are in doc/characterisation.rst
      - extracted core, other leaves schematic
    * - D
-     - ``make chopduty`` (``signoff run sweeps/chopduty.toml``), not rerun here, with the figure
-       that the README records
+     - ``make chopduty`` (``signoff run sweeps/chopduty.toml -j 8``) on the circuit as
+       committed with this datasheet
+     - extracted core, other leaves schematic
+   * - X
+     - ``signoff sim signoff/hulref.toml chop --corner tt --samples 32 --at range_sel=0 -j 8``
      - extracted core, other leaves schematic
 
-Runs K, H, T and P were made on the circuit as committed with this datasheet, and gave the CI
-figures exactly where they overlap (supply rejection, supply current, noise, trim step and
-span, both loops, VREF at code 16 and the coefficient at tt).
+Runs K, H, T, P, M and C were made before the power-down and clock-divider modes were added.
+Where they overlap with this revision's CI without mismatch (supply rejection, supply current,
+noise, trim step and span, both loops, VREF at code 16 and the coefficient at tt) the CI
+figures agree with them in every digit shown here. Figures under mismatch come from this
+revision's CI alone, since the added devices changed the mismatch draws.
 
 Trim procedure
 --------------
@@ -410,11 +500,79 @@ within 0.3 uV. At tt, code 0 gives 1.1869 V and code 31 gives 1.2132 V, so the r
 Clock
 -----
 
-clk is a 200 kHz CMOS clock with a duty of 50 +/- 0.5 %. The phases follow the level of clk,
-so a duty D moves the chopped VREF by about (2D - 1) times the unchopped offset at VREF. At the
-ends of the stated duty that is 1 % of the unchopped offset, about 0.32 mV at its 3-sigma value
-of 31.8 mV. ``make chopduty`` runs both ends over four mismatch samples, and its worst residual
-offset is -0.305 mV at 50.5 % (sample 3), against 1 mV.
+hulref takes its chopper clock in one of two modes, chosen by the static pin clkdiv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 50
+
+   * - clkdiv
+     - clk
+     - chopper
+     - duty term at VREF
+   * - low
+     - 200 kHz, duty 50 +/- 0.5 %
+     - 200 kHz
+     - about (2D - 1) times the unchopped offset at VREF, 1 % of it at either end
+   * - high
+     - 400 kHz, duty 25 to 75 %
+     - 200 kHz
+     - none beyond the phase asymmetry of the divider and drivers, at most 0.0057 % of the
+       period (CI, row clkdiv_phase_asymmetry, at 30 and 70 % duty)
+
+With clkdiv low the phases follow the level of clk, so a duty D moves the chopped VREF by about
+(2D - 1) times the unchopped offset at VREF. At the 3-sigma unchopped offset of 27.4 mV that
+is about 0.27 mV at 49.5 or 50.5 %. With clkdiv high a toggle flip-flop on clk's rising edge
+takes the place of the clock right after the input Schmitt trigger, so each chopper phase lasts
+one clk period whatever the duty, and the non-overlap gap and the output chopper's crossing
+inside it are those of the normal mode (CI: clkdiv_phase_overlap at most 0.043 ns,
+clkdiv_phase_margin at least 14.7 ns, against 3 and 5 ns). The flip-flop is cleared while en
+or clkdiv is low, so the first chopper phase after clkdiv rises is the clk-low one. clkdiv
+should be changed only while en is low or clk is low, since a change while clk is high can
+shorten one chopper phase. That case was not simulated.
+
+``make chopduty`` runs both modes over the first four mismatch samples of the chop bench at tt
+in the 1.2 V range (run D, SIGNOFF PASS on both of its rows). The table gives the chopped
+offset in mV against the limit of +/-1 mV, beside each sample's unchopped offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 14 14 21 21
+
+   * - sample
+     - unchopped
+     - 49.5 %
+     - 50.5 %
+     - clkdiv, 30 % of 400 kHz
+     - clkdiv, 70 % of 400 kHz
+   * - 1
+     - -1.62
+     - +0.006
+     - -0.027
+     - -0.010
+     - -0.010
+   * - 2
+     - -8.34
+     - +0.209
+     - +0.035
+     - +0.122
+     - +0.122
+   * - 3
+     - +14.02
+     - -0.231
+     - +0.063
+     - -0.083
+     - -0.083
+   * - 4
+     - +4.04
+     - -0.232
+     - -0.147
+     - -0.189
+     - -0.189
+
+In clkdiv mode the two duties agree within 0.1 uV, and each equals the chop bench's figure for
+the same sample at 50 % within 0.6 uV (CI), so the duty term is gone. With clkdiv low the
+step from 49.5 to 50.5 % is 0.01 times the unchopped offset, as expected.
 
 Clock stopped
 -------------
@@ -470,15 +628,62 @@ Start-up and restart
 --------------------
 
 From a supply ramp of 10 us or 1 ms, VREF is within 0.1 % of its final chopped average at
-most 0.237 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
+most 0.236 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
 worst at slow_cold with the 10 us ramp in the 2.4 V range). hulref_startup pulls the pass gate
-down until the core's sense current flows, and then lets go (its enable reaches at most 15 mV
-over the whole trim sweep, CI row startup_release).
+down until the core's sense current flows, and then lets go (its kick net reaches at most
+15 mV over the whole trim sweep, CI row startup_release).
 
 A dip of the supply to 1.5 V for 10 us (2 us edges) from the corner's own supply does not leave
 hulref stuck. VREF is back within 0.1 % of its value before the dip 101 to 128 us after the
 supply passes 3.0 V again, in both ranges at the three corners, and ends within 7.4 ppm of
 it (run C, bench restart). Only this one dip was run.
+
+Power-down and wake-up
+----------------------
+
+With en low every block of hulref stops. The pass device's gate and the PMOS biases are pulled
+to vdd and the NMOS biases to vss, so the core, the amplifier and the buffer carry no current.
+The start-up's kick net is held low, clk is gated inside the input Schmitt trigger, ph1 and ph2
+are held low, and an NMOS switch pulls vref to vss, so the ADC never sees a floating reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - quantity
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - supply current with en low, worst clock case (uA)
+     - 0.0010
+     - 0.0009
+     - 0.0075
+     - 0.1
+   * - VREF 50 us after en falls, 1.2 V / 2.4 V range (mV)
+     - 0.009 / 0.005
+     - 0.006 / 0.003
+     - 0.012 / 0.007
+     - 10
+   * - from en rising to VREF within 0.1 % of its final average (ms)
+     - 0.212
+     - 0.250
+     - 0.195
+     - 1
+   * - the same after en drops for 10 us during a start-up (ms)
+     - 0.206
+     - 0.245
+     - 0.174
+     - 1
+
+All figures are from CI (rows pd_current, pd_vref, wake and wake_restart). The current is the
+mean over the last 20 us of a 120 us transient with en low, with clk at 200 kHz, at 400 kHz
+with clkdiv high, and held high and held low. The four cases differ by less than 0.3 nA.
+Waking up is the power-on sequence: the start-up is re-armed when en rises and pulls the pass
+gate down until the core conducts. The wake-up bench starts from the state with en low and
+fails its run unless VREF has settled within its 400 us span. With en high every power-down
+switch is off, and its leakage into the pass gate, vbn or VREF is at most 15.1 pA at fast_hot
+(CI, row pd_switch_leakage, against 1 nA).
 
 Noise
 -----
@@ -600,17 +805,17 @@ and spacing everywhere.
      - 0
      - 19,573
    * - hulref_buffer
-     - 1,022
+     - 1,024
      - 102
      - 5,962
      - 0
-     - 7,086
+     - 7,088
    * - hulref_bias
-     - 900
+     - 906
      - 5,830
      - 0
      - 0
-     - 6,730
+     - 6,736
    * - hulref_range
      - 5
      - 2,782
@@ -624,25 +829,25 @@ and spacing everywhere.
      - 0
      - 905
    * - hulref_phase
-     - 173
+     - 197
      - 0
      - 0
      - 0
-     - 173
+     - 197
    * - hulref_startup
-     - 62
+     - 64
      - 0
      - 0
      - 0
-     - 62
+     - 64
    * - all
-     - 5,062
+     - 5,096
      - 21,628
      - 13,362
      - 396
-     - 40,448
+     - 40,482
 
-The estimate for the whole IP is 40,448 um2 x 3.61, about 146,000 um2 (0.15 mm2). It is likely
+The estimate for the whole IP is 40,482 um2 x 3.61, about 146,000 um2 (0.15 mm2). It is likely
 high, because the MIM capacitors (a third of the device area) can be placed over other devices
 and need little spacing, while the core's factor includes its dummy PNPs and guard rings.
 
@@ -654,11 +859,16 @@ simulations. It computes VREF = k_range (VTRIM + Vos_buffer) with VTRIM = VBE1(T
 (RPTAT(code) / R3) dVBE(T) + k_vdd (vdd - 3.3 V), and adds the chopped residual and a triangle
 ripple at the clock frequency. VBE1 and dVBE both follow V(T) = c0 + c1 x + c2 x ln x with
 x = T / 300.15 K, through their values at -40, 27 and 85 C, because dVBE is not PTAT in this
-kit. Its inputs are vdd and temperature as reals, the trim code, range_sel and clk, and its
-outputs are vref and vref_static, the mean of the two static phases without residual and
-ripple. The defaults are the tt fit. The residual (-0.02 mV at VREF) is the mean of 16 mismatch
-samples at tt in CI, and the ripple (0.0046 % peak to peak) is the worst corner without mismatch
-in the same run.
+kit. Its inputs are vdd and temperature as reals, the trim code, range_sel, clk, en and
+clkdiv, and its outputs are vref and vref_static, the mean of the two static phases with en
+high, without residual and ripple. With en low vref is 0 V, and after en rises it returns to
+its value once the wake-up time has passed (0.212 ms, the wake bench at tt). With clkdiv high
+the ripple follows a toggle of clk's rising edges, cleared while en is low. The defaults are
+the tt fit. The residual (-0.15 mV at VREF) is the mean of 16 mismatch samples at tt in CI,
+and the ripple (0.0046 % peak to peak) is the worst corner without mismatch in the same run. The
+model's testbench checks the divided clock at 30 % duty, the
+power-down, the cleared divider and the wake-up delay after the comparison points, and stops
+the model bench with an error if any of them is wrong.
 
 The model bench fits the parameters at each corner from static-phase operating points of the
 whole circuit and of the buffer with its range divider, runs the model in Icarus at -40, 27 and

@@ -5,7 +5,9 @@ Kuijk core on pnp_05v5 substrate diodes (1:8) and res_high_po resistors is regul
 folded-cascode amplifier whose input pair, folding sinks and mirror sit between an input and an
 output chopper. A 5-bit tap on RPTAT trims the PTAT share of the output, and a two-stage Miller
 buffer delivers VREF = 1.2 V or 2.4 V into 100 pF for the ADC and comparators. Its main figure
-is the output error after one trim at 27 C, over 3.0 to 3.6 V and -40 to 85 C.
+is the output error after one trim at 27 C, over 3.0 to 3.6 V and -40 to 85 C. With en low it
+draws a few nanoamperes and holds VREF at 0 V, and with clkdiv high it takes a 400 kHz clock of
+any duty from 25 to 75 % in place of a 200 kHz clock of 50 +/- 0.5 %.
 
 Every block is SPICE on g5v0d10v5 MOS, pnp_05v5_W0p68L0p68, res_high_po and cap_mim_m3_1, one
 leaf a file in cells/. cells/hulref_trim.spice is typed out by hulref/gen_trim.py. The unit
@@ -22,7 +24,7 @@ transistors at each corner, and doc/datasheet.rst is the datasheet.
          vdd
           |
    +------+-------+  gate   +-----------------+
-   | hulref_bias  |<--------| hulref_ota      |<-- sw swb ------------- hulref_phase <-- clk
+   | hulref_bias  |<--------| hulref_ota      |<-- sw swb ------------- hulref_phase <-- clk clkdiv
    | pass device, |         | folded cascode, |
    | PTAT copies  |         | output chopper, |
    +--+-------+---+         | RC filter       |
@@ -42,13 +44,18 @@ trim_hi|               |trim_lo
                                           +------------------+
 ```
 
+en reaches hulref_bias, hulref_startup, hulref_buffer and hulref_phase, and is left out of the
+diagram.
+
 ## Signals
 
 | signal | direction | domain | description |
 |---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | supply |
 | vss | supply | 0 V | ground and substrate |
-| clk | input | vdd, 200 kHz | chopper clock, duty 50 +/- 0.5 % |
+| clk | input | vdd, 200 or 400 kHz | chopper clock: 200 kHz at 50 +/- 0.5 % duty with clkdiv low, 400 kHz at 25 to 75 % with clkdiv high |
+| en | input | vdd, static | high is on; low powers hulref down and pulls vref to vss |
+| clkdiv | input | vdd, static | high divides clk by two ahead of the phase generator |
 | trim0 to trim4 | input | vdd, static | trim code, trim0 is the LSB, code 16 is the centre |
 | range_sel | input | vdd, static | low selects 1.2 V, high selects 2.4 V |
 | vref | output | 1.2 or 2.4 V | buffered reference, up to 100 pF, no DC load |
@@ -57,12 +64,21 @@ hulref has no synthesised logic. The non-overlap generator hulref_phase is trans
 every other leaf, so the project has no OpenROAD flow, no logic bench and no logic fault.
 
 hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 20 to 40 ns between
-them over the corners and crossings, from the phase bench in CI and `make crossings`) and the output chopper's drive sw and swb, which cross in
-the middle of each gap. The phases follow the level of clk, so a clk duty D moves the chopped
-VREF by about (2D - 1) times the unchopped offset at VREF. At the ends of the stated range that
-is 1 % of it. `make chopduty` runs both ends over four mismatch samples: the sample with
-17.7 mV of unchopped offset moves by 0.19 mV, and the worst figure is -0.30 mV at a duty of
-50.5 %. At the 3-sigma unchopped offset (31.8 mV) the duty term alone is about 0.32 mV.
+them over the corners and crossings, from the phase bench in CI and `make crossings`) and the
+output chopper's drive sw and swb, which cross in the middle of each gap. With clkdiv low the
+phases follow the level of clk, so a clk duty D moves the chopped VREF by about (2D - 1) times
+the unchopped offset at VREF, which at the ends of the stated duty is 1 % of it. With clkdiv
+high a toggle flip-flop on clk's rising edge takes the place of the clock right after the
+Schmitt trigger, so each chopper phase lasts exactly one clk period whatever its duty. The
+flip-flop is cleared while en or clkdiv is low, and an AOI22 that replaces the former input
+inverter selects the clock, so the normal path is as long as before. `make chopduty` runs both
+modes over four mismatch samples (figures under Results).
+
+With en low every block stops: the pass device's gate and the PMOS biases go to vdd, the NMOS
+biases to vss, the start-up's kick net is held low, clk is gated inside the Schmitt trigger and
+ph1 and ph2 are held low, and an NMOS switch pulls vref to vss. When en rises the start-up runs
+as at power-on. Each of hulref_bias, hulref_startup and hulref_buffer makes its own enb, and
+hulref_phase takes en directly.
 
 ## Trim
 
@@ -95,98 +111,134 @@ Every figure below comes from the `signoff run` of each configuration in signoff
 made on a clean clone, with the circuit as committed here: the extracted core (capacitance
 only) and the other leaves as schematics. Worst is the figure furthest towards its limit over
 the corners, ranges and mismatch samples that the row asks for, and the margin is its distance
-from the nearer limit. The rows from phase_overlap to startup_release are the project's own, and
-core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
+from the nearer limit. model_k_range_2v4 and the rows from phase_overlap on are the project's
+own, and core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
 
 | row | worst | limit | margin | unit | where | status |
 |---|---|---|---|---|---|---|
-| vref_error_trimmed | 0.6093 | at most 1 | 0.391 | % | slow_cold range_sel=1 sample 8 | met |
+| vref_error_trimmed | 0.5842 | at most 1 | 0.416 | % | fast_hot range_sel=1 sample 10 | met |
 | tc_box | 15.03 | at most 40 | 25 | ppm/C | tt range_sel=0 | met |
-| tc_box_mismatch (stretch) | 30.24 | at most 60 | 29.8 | ppm/C | tt range_sel=0 sample 8 | met |
-| offset_chopped_3sigma | -0.4565 | -1 to 1 | 0.543 | mV | tt range_sel=0, 3sigma of 16 samples | met |
-| offset_chopped_samples | 0.4136 | -1 to 1 | 0.586 | mV | tt range_sel=0 sample 13 | met |
-| offset_chopped_corners | -0.07378 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
-| offset_unchopped_3sigma (stretch) | 31.84 | -1 to 1 | -30.8 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
-| ripple | 0.03769 | at most 0.15 | 0.112 | % of VREF p-p | tt range_sel=1 sample 13 | met |
-| ripple_corners | 0.004575 | at most 0.15 | 0.145 | % of VREF p-p | fast_hot range_sel=0 | met |
+| tc_box_mismatch (stretch) | 48.38 | at most 60 | 11.6 | ppm/C | tt range_sel=0 sample 16 | met |
+| offset_chopped_3sigma | -0.7864 | -1 to 1 | 0.214 | mV | tt range_sel=0, 3sigma of 16 samples | met |
+| offset_chopped_samples | -0.7243 | -1 to 1 | 0.276 | mV | tt range_sel=0 sample 10 | met |
+| offset_chopped_corners | -0.07433 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
+| offset_unchopped_3sigma (stretch) | -27.42 | -1 to 1 | -26.4 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
+| ripple | 0.02265 | at most 0.15 | 0.127 | % of VREF p-p | tt range_sel=1 sample 3 | met |
+| ripple_corners | 0.004585 | at most 0.15 | 0.145 | % of VREF p-p | fast_hot range_sel=0 | met |
 | psrr_1khz | 52.16 | at least 45 | 7.16 | dB | slow_cold range_sel=1 | met |
-| startup | 0.2368 | at most 1 | 0.763 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
-| supply_current | 69.65 | at most 120 | 50.3 | uA | tt range_sel=0 | met |
-| noise (stretch, estimate from .noise) | 95.35 | at most 50 | -45.3 | uVrms | fast_hot range_sel=0 | missed, printed |
+| startup | 0.2363 | at most 1 | 0.764 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
+| supply_current | 69.66 | at most 120 | 50.3 | uA | tt range_sel=0 | met |
+| noise (stretch, estimate from .noise) | 95.34 | at most 50 | -45.3 | uVrms | fast_hot range_sel=0 | missed, printed |
 | trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 | trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
 | trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
 | model_vref_1v2 | 1.531 | at most 2 | 0.469 | mV | fast_hot | met |
-| model_vref_2v4 | 3.088 | at most 4 | 0.912 | mV | fast_hot | met |
-| function_typical | 0.03325 | -1 to 1 | 0.967 | % | tt range_sel=0 | met |
-| function | 0.2489 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
-| core_loop_pm | 80.85 | at least 45 | 35.9 | deg | tt | met |
-| core_loop_gm | 39.96 | at least 10 | 30 | dB | fast_hot | met |
+| model_vref_2v4 | 3.087 | at most 4 | 0.913 | mV | fast_hot | met |
+| function_typical | 0.03283 | -1 to 1 | 0.967 | % | tt range_sel=0 | met |
+| function | 0.2485 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
+| core_loop_pm | 80.86 | at least 45 | 35.9 | deg | tt | met |
+| core_loop_gm | 39.99 | at least 10 | 30 | dB | fast_hot | met |
 | buffer_loop_pm | 58.58 | at least 45 | 13.6 | deg | fast_hot range_sel=1 | met |
 | buffer_loop_gm | 19.2 | at least 10 | 9.2 | dB | fast_hot range_sel=1 | met |
-| phase_overlap | 0.038 | at most 3 | 2.96 | ns | tt | met |
-| phase_margin | 14.83 | at least 5 | 9.83 | ns | fast_hot | met |
+| model_k_range_2v4 | 1.9999 | 1.99 to 2.01 | 0.00988 | V/V | fast_hot | met |
+| phase_overlap | 0.043 | at most 3 | 2.96 | ns | fast_hot | met |
+| phase_margin | 14.77 | at least 5 | 9.77 | ns | slow_cold | met |
 | sink_drain_slow_cold | 0.6517 | 0.61 to 0.99 | 0.0417 | V | slow_cold range_sel=0 | met |
 | sink_drain_fast_hot | 1.103 | 0.93 to 1.33 | 0.173 | V | fast_hot range_sel=0 | met |
-| startup_release | 0.01518 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 20 | met |
-| core_vtrim_code16 | 0.2515 | -1 to 1 | 0.748 | % | fast_hot range_sel=0 | met |
+| startup_release | 0.01477 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 11 | met |
+| pd_current | 0.00749 | at most 0.1 | 0.0925 | uA | fast_hot clock=2 range_sel=0 | met |
+| pd_vref | 0.01239 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
+| pd_switch_leakage | 15.13 | at most 1000 | 985 | pA | fast_hot clock=0 range_sel=1 | met |
+| wake | 0.2503 | at most 1 | 0.75 | ms | slow_cold range_sel=1 restart=0 | met |
+| wake_restart | 0.2447 | at most 1 | 0.755 | ms | slow_cold range_sel=0 restart=1 | met |
+| clkdiv_phase_asymmetry | 0.00574 | at most 0.05 | 0.0443 | % | slow_cold | met |
+| clkdiv_phase_overlap | 0.043 | at most 3 | 2.96 | ns | fast_hot | met |
+| clkdiv_phase_margin | 14.7 | at least 5 | 9.7 | ns | slow_cold | met |
+| core_vtrim_code16 | 0.251 | -1 to 1 | 0.749 | % | fast_hot range_sel=0 | met |
 
 At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
 core loop crosses at 5.4 to 7.8 kHz over the corners, and the buffer loop at 283 to 482 kHz.
-The residual offset at VREF is 0.46 mV at 3 sigma over 16 samples (mean -0.02 mV, sigma
-0.145 mV), beside an unchopped offset of 31.8 mV at 3 sigma. The model's largest difference
-from the transistors is at 85 C, 3.0 V and code 31 at every corner (doc/failures.rst, "Supply
-sensitivity at 85 C and 3.0 V").
+The residual offset at VREF is 0.79 mV at 3 sigma over 16 samples (mean -0.15 mV, sigma
+0.21 mV), beside an unchopped offset of 27.4 mV at 3 sigma. The devices added to hulref_phase
+moved every later block's mismatch draw, so these 16 samples are not the 16 of the previous
+revision, which gave 0.46 mV (mean -0.02 mV, sigma 0.145 mV). Samples 17 to 32 of the same
+draws give 0.55 mV (mean -0.04 mV, sigma 0.17 mV) and all 32 together 0.69 mV, with the same
+16 first samples to the last digit (`signoff sim signoff/hulref.toml chop --corner tt
+--samples 32 --at range_sel=0 -j 8`, extracted core, other leaves schematic). The model's largest
+difference from the transistors is at 85 C, 3.0 V and code 31 at every corner
+(doc/failures.rst, "Supply sensitivity at 85 C and 3.0 V").
 
-Two planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
-make their row fail. With the trim bits reversed, trim_step fails. With the 2.4 V range's
-feedback taken one unit up the divider, function_typical reads -2.35 % in the 2.4 V range
-(+0.030 % without the fault) in the CI run above. The model bench, run outside CI on a patched
-copy at tt (`signoff sim signoff/hulref.toml model --corner tt --samples 0`, extracted core,
-other leaves schematic), fits k_range_2v4 at 1.9523 against 1.9999, while its comparison rows
-stay met because the model follows the faulty circuit.
+With en low the supply current is at most 7.5 nA (fast_hot, every clock case), VREF is at most 12 uV
+50 us after en falls, and each power-down switch leaks at most 15 pA at 85 C while en is high.
+From en rising, VREF is within 0.1 % of its final average after 0.195 to 0.250 ms, and after
+0.174 to 0.245 ms from the last rise when en drops for 10 us during a start-up. In clkdiv mode
+the two chopper phases differ by at most 0.0057 % of the chopper period.
+
+Four planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
+make their row fail, and in the CI run above each did:
+
+| fault | row | with the fault | without |
+|---|---|---|---|
+| trim bits reversed | trim_step | 5.91 % of RPTAT | 0.198 |
+| 2.4 V range feedback one unit up the divider | function_typical | -2.35 % (2.4 V range) | +0.030 |
+| the same patch | model_k_range_2v4 | 1.9523 at every corner | 1.9999 |
+| start-up kick left enabled with en low | pd_current | 14.1 to 18.9 uA | 0.0075 |
+
+The layout fault (one Q2 emitter on the dummies) must make LVS fail in signoff/hulref_core.toml,
+and it did.
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
-specification's ranges (doc/crossings.rst, all rows met), and `make chopduty` runs the clock
-duty row at both ends of the stated duty over four mismatch samples (last run: met, worst
--0.305 mV at 50.5 %, sample 3, extracted core). `make characterise` runs the clock stop, the DC
-load, a 10 uA load step and a restart after a supply dip at the three corners
-(doc/characterisation.rst, SIGNOFF PASS on its own rows), `make model-sweep` runs the fitted
-model over every code, temperature and supply (doc/model_sweep.rst), and `make plots` makes the
-datasheet's curves.
+specification's ranges (doc/crossings.rst, all rows met before the modes were added, not rerun
+since), and `make chopduty` runs the residual offset at both ends of the stated duty with clkdiv
+low and at 30 and 70 % of a 400 kHz clock with clkdiv high, over four mismatch samples (run on
+this revision: SIGNOFF PASS, worst -0.232 mV at 49.5 % and -0.189 mV in clkdiv mode, sample 4,
+extracted core; doc/datasheet.rst, Clock). `make characterise` runs the clock stop, the DC load,
+a 10 uA load step and a restart after a supply dip at the three corners
+(doc/characterisation.rst, SIGNOFF PASS on its own rows before the modes were added, not rerun
+since), `make model-sweep` runs the fitted model over every code, temperature and supply
+(doc/model_sweep.rst), and `make plots` makes the datasheet's curves.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the first of three .ci/run passes on
-clean clones of the committed circuit, with one single-threaded ngspice run a core and eight at
-a time. Three passes took 39.5, 35.8 and 36.7 minutes of wall time on 8 cores (292, 268 and
-270 CPU-minutes) and gave the same figures. Before the model bench and the second fault were added,
-two passes took 27 and 28 minutes and 201 CPU-minutes. The same benches now took 44 % more CPU
-time (chop 87.6 to 123.5 minutes, trim 60.6 to 102.1), while the additions cost 2.8 minutes.
-The trim bench's run at tt took 30 s alone on the idle machine against 40.5 s in CI, so eight
-runs at a time slow each other down on this machine. The plan's 30-minute target is missed by
-the wall time.
+The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone
+of the committed circuit, with one single-threaded ngspice run a core and eight at a time,
+taken from the run folders' file times. The pass took 23.5 minutes of wall time on 8 cores and
+175 CPU-minutes of simulation, against 270 to 292 in the previous revision's three passes. The
+cuts are KLU in the trim, chop, start-up, wake and power-down decks, the trim bench's operating
+points taken without the direct Newton try that never converged, the chop transient at
+reltol 1e-4 after its static phases at 1e-5 and stopped at 175 us, and the start-up bench
+stopped 0.5 ms after its ramp with an unsettled start failing its run (doc/failures.rst). On a
+2-core machine the same simulation needs about 88 minutes, and .ci/run about 90.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| chop | 38 | 123.5 |
-| trim | 145 | 102.1 |
-| startup | 12 | 54.2 |
-| func | 6 | 5.0 |
+| trim | 145 | 63.2 |
+| chop | 38 | 54.2 |
+| startup | 12 | 27.5 |
+| wake | 9 | 9.8 |
+| func | 6 | 6.0 |
+| pd | 15 | 1.8 |
+| phase | 3 | 1.8 |
+| codes | 3 | 1.6 |
 | model | 3 | 1.2 |
-| codes | 3 | 0.9 |
-| phase, iq, opbias | 7 | 1.8 |
-| psrr, noise, coreloop, bufloop | 18 | 0.7 |
-| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.2 |
-| planted fault range tap one off (func at tt, both ranges) | 2 | 1.6 |
+| iq, opbias | 4 | 0.9 |
+| psrr, noise, coreloop, bufloop | 18 | 1.2 |
+| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.5 |
+| planted fault range tap one off (func at tt, both ranges) | 2 | 1.7 |
+| planted fault range tap one off (model at 3 corners) | 3 | 1.1 |
+| planted fault start-up kick in power-down (pd at 3 corners, 4 clock cases) | 12 | 1.5 |
 | hulref_core: core bench, DRC, LVS, extraction, layout fault | 3 | 0.2 |
-| total | 240 | 292 |
+| total | 279 | 175 |
 
 ## Build and check
 
 The project needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 (iverilog and vvp),
 Python 3.11 with NumPy and pytest (and matplotlib for `make plots` only), the SKY130 PDK under
-$PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines.
+$PDK_ROOT, and `signoff`, the sign-off tool installed on the design machines. Install the
+Python packages before the first `make test`:
+
+    python3 -m pip install -r requirements.txt
+
 `signoff run` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is
 signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -197,11 +249,11 @@ signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN.
     make characterise   # clock stop, DC load, load step and restart at the three corners
     make model-sweep    # the fitted model over every code, -40 to 85 C, 3.0 to 3.6 V, both ranges
     make plots          # the datasheet's curves in doc/
-    make chopduty       # the residual offset at both ends of the clock duty
+    make chopduty       # the residual offset at both ends of the clock duty, and in clkdiv mode
 
 `make trim-cell` regenerates cells/hulref_trim.spice with hulref/gen_trim.py, which typed out
-that netlist. .ci/run installs the Python packages, checks the tools, runs `make test` and
-prints signoff/pending.
+that netlist. .ci/run installs the Python packages from requirements.txt, checks the tools,
+runs `make test` and prints signoff/pending.
 
 ## Status
 
@@ -210,8 +262,10 @@ prints signoff/pending.
 | all eight leaves and the top level as transistors | work at every corner and at four crossings |
 | hulref_core layout, extraction, its analog configuration | drawn, DRC and LVS clean, extracted into every row |
 | every binding row | met in CI, figures above |
+| power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
-| planted faults: trim bits reversed (trim_step), range tap one off (function_typical), Q2 emitter on the dummies (LVS) | caught in CI |
+| planted faults: trim bits reversed (trim_step), range tap one off (function_typical and model_k_range_2v4), start-up kick in power-down (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
+| sign-off CPU time | 175 CPU-minutes and 23.5 minutes of wall time on 8 cores; the 150-minute aim is missed |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
 | other blocks drawn | not yet |
