@@ -30,10 +30,6 @@ STARTUP_WINDOWS_AGREE = 0.1
 STARTUP_FINAL_WINDOW = 0.05
 SUPPLY_REACHED = 0.999
 
-# The last two windows of a wake run must agree within a tenth of the start-up band
-WAKE_FINAL_PERIODS = 10
-WAKE_SETTLE_PPM = 100.0
-
 
 class RunError(Exception):
     pass
@@ -280,16 +276,17 @@ def post_wake(figures, data):
         raise RunError("en never rises")
 
     # The span is short, so the last two windows must agree before the last one counts as final
-    if time[-1] - 2 * WAKE_FINAL_PERIODS * period < rise:
+    if time[-1] - 2 * STARTUP_FINAL_PERIODS * period < rise:
         raise RunError("the span after the last en rise holds less than two final windows")
-    final, previous, _ = last_two_windows(time, vref, period, WAKE_FINAL_PERIODS)
+    final, previous, _ = last_two_windows(time, vref, period, STARTUP_FINAL_PERIODS)
     if abs(final - nominal) > STARTUP_FINAL_WINDOW * abs(nominal):
         raise RunError(f"VREF ends at {final} V, more than {STARTUP_FINAL_WINDOW:.0%} from {nominal} V")
     settle_ppm = (final - previous) / final * 1e6
-    if abs(settle_ppm) > WAKE_SETTLE_PPM:
+    allowed_ppm = STARTUP_WINDOWS_AGREE * STARTUP_TOLERANCE * 1e6
+    if abs(settle_ppm) > allowed_ppm:
         raise RunError(
             f"VREF still moving at the end of the span: the last two windows differ by "
-            f"{settle_ppm:.3g} ppm, more than {WAKE_SETTLE_PPM:g} ppm"
+            f"{settle_ppm:.3g} ppm, more than {allowed_ppm:g} ppm"
         )
     settle = _measured(measure.settling_time, time, vref, final, STARTUP_TOLERANCE, rise, period)
     if settle is None:
