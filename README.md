@@ -200,10 +200,11 @@ since), `make model-sweep` runs the fitted model over every code, temperature an
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone
-of the committed circuit, with one single-threaded ngspice run a core and eight at a time,
-taken from the run folders' file times. The pass took 23.5 minutes of wall time on 8 cores and
-175 CPU-minutes of simulation, against 270 to 292 in the previous revision's three passes. The
+The minutes below are the summed run times of each bench in the first of two .ci/run passes on
+clean clones of the committed circuit, with one single-threaded ngspice run a core and eight at
+a time, taken from the run folders' file times. The passes took 23.5 and 23.9 minutes of wall
+time on 8 cores and 175 and 179 CPU-minutes of simulation (chop 54.2 and 57.5, wake 9.8 and
+10.7), against 270 to 292 in the previous revision's three passes, and gave the same figures. The
 cuts are KLU in the trim, chop, start-up, wake and power-down decks, the trim bench's operating
 points taken without the direct Newton try that never converged, the chop transient at
 reltol 1e-4 after its static phases at 1e-5 and stopped at 175 us, and the start-up bench
@@ -265,7 +266,7 @@ runs `make test` and prints signoff/pending.
 | power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
 | planted faults: trim bits reversed (trim_step), range tap one off (function_typical and model_k_range_2v4), start-up kick in power-down (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 175 CPU-minutes and 23.5 minutes of wall time on 8 cores; the 150-minute aim is missed |
+| sign-off CPU time | 175 and 179 CPU-minutes and 23.5 and 23.9 minutes of wall time on 8 cores in two passes; the 150-minute aim is missed |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
 | other blocks drawn | not yet |
