@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES := $(basename $(notdir $(wildcard layout/hulref_*.tcl)))
 
 .PHONY: demo test pytest signoff layout layout-plot trim-cell crossings chopduty model-sweep plots characterise clean
 
@@ -21,9 +22,14 @@ pytest:
 signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# core layout, written to build/layout
+# every drawn leaf, written to build/layout
 layout:
-	$(MAGIC) layout/hulref_core.tcl </dev/null
+	@mkdir -p build/layout
+	@for leaf in $(LEAVES); do \
+		echo "layout $$leaf"; rm -f build/layout/$$leaf.gds; \
+		$(MAGIC) layout/$$leaf.tcl </dev/null >build/layout/$$leaf.log 2>&1; \
+		test -s build/layout/$$leaf.gds || { tail -n 20 build/layout/$$leaf.log; exit 1; }; \
+	done
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_core.gds doc/hulref_core_layout.png
