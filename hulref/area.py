@@ -1,4 +1,4 @@
-"""Device area of each leaf netlist, and the whole IP's area estimated from it."""
+"""Device area of each leaf netlist, and the whole IP's area from the drawn leaves and an estimate of the rest."""
 
 import argparse
 import re
@@ -8,10 +8,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells"
 
-# drawn hulref_core, as signoff measures it from the layout
-CORE = "hulref_core"
-CORE_WIDTH_UM = 160.21
-CORE_HEIGHT_UM = 70.56
+# drawn leaves, width and height in um as signoff measures them from the layout
+DRAWN = {
+    "hulref_core": (160.21, 70.56),
+}
 
 # The kit's fixed pnp_05v5_W0p68L0p68 cell is 3.98 um square, so it counts whole
 PNP_SIDE_UM = 3.98
@@ -98,17 +98,24 @@ def cell_areas(folder=CELLS):
         totals, devices = netlist_areas(path.read_text())
         if devices:
             cells[path.stem] = totals
-    if CORE not in cells:
-        raise AreaError(f"no {CORE} among the netlists in {folder}")
     return cells
 
 
-def estimate(cells, core_area=CORE_WIDTH_UM * CORE_HEIGHT_UM):
-    """Wiring and spacing factor from the drawn core, and the whole IP's area with it."""
-    core_devices = sum(cells[CORE].values())
-    factor = core_area / core_devices
+def estimate(cells, drawn=None):
+    """Wiring and spacing factor of the drawn leaves, and the whole IP's area with it.
+
+    A drawn leaf counts with its own area; an undrawn one with its device area times the factor.
+    """
+    drawn = {name: width * height for name, (width, height) in DRAWN.items()} if drawn is None else drawn
+    missing = sorted(set(drawn) - set(cells))
+    if missing:
+        raise AreaError(f"no netlist for the drawn {', '.join(missing)}")
+    if not drawn:
+        raise AreaError("no drawn leaf to take the factor from")
+    factor = sum(drawn.values()) / sum(sum(cells[name].values()) for name in drawn)
     devices = sum(sum(totals.values()) for totals in cells.values())
-    return factor, devices, devices * factor
+    total = sum(drawn[name] if name in drawn else sum(totals.values()) * factor for name, totals in cells.items())
+    return factor, devices, total
 
 
 def main(argv=None):
@@ -127,8 +134,9 @@ def main(argv=None):
         print(f"{name:<16}" + "".join(f"{totals[kind]:11.0f}" for kind in KINDS) + f"{sum(totals.values()):11.0f}")
     print(f"{'all':<16}" + "".join(f"{sum(t[kind] for t in cells.values()):11.0f}" for kind in KINDS) + f"{devices:11.0f}")
     print()
-    print(f"core_drawn_um2 = {CORE_WIDTH_UM * CORE_HEIGHT_UM:.0f}")
-    print(f"core_devices_um2 = {sum(cells[CORE].values()):.0f}")
+    for name, (width, height) in DRAWN.items():
+        print(f"{name}_drawn_um2 = {width * height:.0f}")
+    print(f"drawn_um2 = {sum(width * height for width, height in DRAWN.values()):.0f}")
     print(f"factor = {factor:.3f}")
     print(f"devices_um2 = {devices:.0f}")
     print(f"estimate_um2 = {total:.0f}")

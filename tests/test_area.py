@@ -53,10 +53,24 @@ def test_estimate_scales_by_the_core_factor(tmp_path):
     assert sorted(cells) == ["hulref_core", "hulref_other"]
     core = 3.98**2 + 1.41 * 24.06 + 1.0
     other = 200.0 + 16.0
-    factor, devices, total = area.estimate(cells, core_area=4 * core)
+    factor, devices, total = area.estimate(cells, drawn={"hulref_core": 4 * core})
     assert factor == pytest.approx(4.0)
     assert devices == pytest.approx(core + other)
     assert total == pytest.approx(4 * (core + other))
+
+
+def test_drawn_leaves_count_with_their_own_area(tmp_path):
+    (tmp_path / "hulref_core.spice").write_text(CORE)
+    (tmp_path / "hulref_other.spice").write_text(OTHER)
+    cells = area.cell_areas(tmp_path)
+    core = 3.98**2 + 1.41 * 24.06 + 1.0
+    other = 200.0 + 16.0
+    factor, devices, total = area.estimate(cells, drawn={"hulref_core": 4 * core, "hulref_other": 2 * other})
+    assert factor == pytest.approx((4 * core + 2 * other) / (core + other))
+    assert total == pytest.approx(4 * core + 2 * other)
+    factor, devices, total = area.estimate(cells, drawn={"hulref_other": 3 * other})
+    assert factor == pytest.approx(3.0)
+    assert total == pytest.approx(3 * core + 3 * other)
 
 
 @pytest.mark.parametrize(
@@ -74,10 +88,13 @@ def test_unreadable_devices_fail(line):
         area.netlist_areas(f".subckt x a b c d\n{line}\n.ends\n")
 
 
-def test_missing_core_fails(tmp_path):
+def test_missing_drawn_netlist_fails(tmp_path):
     (tmp_path / "hulref_other.spice").write_text(OTHER)
+    cells = area.cell_areas(tmp_path)
     with pytest.raises(AreaError):
-        area.cell_areas(tmp_path)
+        area.estimate(cells, drawn={"hulref_core": 100.0})
+    with pytest.raises(AreaError):
+        area.estimate(cells, drawn={})
 
 
 def test_project_cells_are_readable():
