@@ -99,10 +99,6 @@ def netlist(rseg, temp):
                 lines.append(mos(f"XMn{name}", "nfet", out, on_high, child, "vss", SWITCH_W, SWITCH_L))
                 lines.append(mos(f"XMp{name}", "pfet", out, on_low, child, "vdd", SWITCH_W, SWITCH_L))
 
-    lines += ["", "* wire load estimate", "Cw_vtrim vtrim vss 5f"]
-    for k in range(TAPS):
-        lines.append(f"Cw_tap{k} {tap(k)} vss 1f")
-
     lines += ["", ".ends hulref_trim", ""]
     return "\n".join(lines), length
 
