@@ -28,7 +28,7 @@ set pring 1.51
 set ngate 0.775      ;# middle of the gate contacts
 set pgate 0.82
 
-# Each net's pins on a met2 track: net -> list of x, drawn at the end
+# Pins of each net on a met2 track, drawn from the first to the last at the end
 set tracks [dict create]
 proc on_track {net y x} {
     global tracks
@@ -59,12 +59,6 @@ proc source_to_ring {x y} {
     rect li [expr {$x - 1.06}] [expr {$y - 0.085}] [expr {$x - 0.4}] [expr {$y + 0.085}]
 }
 
-proc tap_net {k} {
-    if {$k == 0} { return trim_lo }
-    if {$k == 31} { return trim_hi }
-    return tap$k
-}
-
 # Tap string: D R0 .. R30 D, tap k between slots k and k + 1
 for {set slot 0} {$slot < 33} {incr slot} {
     place sky130_fd_pr__res_high_po_5p73 segment$slot [expr {$slot * $pitch}] 0 \
@@ -72,7 +66,9 @@ for {set slot 0} {$slot < 33} {incr slot} {
 }
 proc gap {k} { global pitch; return [expr {($k + 0.5) * $pitch}] }
 
-# Even taps join two heads at the bottom, odd taps at the top; the end taps reach into the gap only.
+# Even taps join two heads at the bottom and odd taps at the top, so the taps are taken at the contacts
+# and no resistor body is added. The odd taps come down in met2 over their gap. The end taps reach
+# into the gap only and leave the dummies out.
 set drop_top [expr {-$segment_half - 0.25}]
 for {set k 0} {$k < 32} {incr k} {
     set g [gap $k]
@@ -88,7 +84,9 @@ for {set k 0} {$k < 32} {incr k} {
     }
 }
 
-# Rows below the string: level-1 switches in A (n) and B (p), the other levels and inverters in C (n) and D (p)
+# Rows below the string: level-1 switches in A (n) and B (p), the other levels and inverters in C (n) and D (p).
+# A transmission gate's two gates sit at the same x, so each gate net has two tracks, the n gates
+# landing on the upper one and the p gates (suffix _p) on the lower one.
 set vss_top [expr {$drop_top - 1.2}]
 set row_a [expr {$vss_top - 0.5 - $nmos_half}]
 set ab_top [expr {$row_a - $nmos_half - 0.4}]
@@ -180,9 +178,9 @@ for {set level 2} {$level <= 5} {incr level} {
 # Bit inverters: bit 0 at the left end of rows A and B, bits 1 to 4 in the free columns of C and D.
 # Gate and drain run straight from n to p and join both copies of each gate track.
 proc inverter {bit x row_n row_p} {
-    global pin ngate pgate
-    place sky130_fd_pr__nfet_g5v0d10v5 ninv$bit $x $row_n w 1.0 l 0.5 nf 1 guard 1
-    place sky130_fd_pr__pfet_g5v0d10v5 pinv$bit $x $row_p w 1.0 l 0.5 nf 1 guard 1
+    global pin ngate pgate switch_w switch_l
+    place sky130_fd_pr__nfet_g5v0d10v5 ninv$bit $x $row_n w $switch_w l $switch_l nf 1 guard 1
+    place sky130_fd_pr__pfet_g5v0d10v5 pinv$bit $x $row_p w $switch_w l $switch_l nf 1 guard 1
     jogs $x $row_n 1
     jogs $x $row_p 1
     source_to_ring $x $row_n
