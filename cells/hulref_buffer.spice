@@ -54,8 +54,14 @@ XMp20 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.
 XRz1 o1 rz1 vss sky130_fd_pr__res_high_po W=1.41 L=24.06  ; 17.5 kohm, well above 1/gm of the output stage for a left-half-plane zero
 XRz2 rz1 rz2 vss sky130_fd_pr__res_high_po W=1.41 L=24.06
 XRz3 rz2 comp vss sky130_fd_pr__res_high_po W=1.41 L=24.06
-XCc1 comp out sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6  ; 6 pF, always in
-XCc2 csw out sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6  ; 6 pF, 1.2 V range only
+XCc1a comp out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3  ; 6 pF in four units, always in
+XCc1b comp out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
+XCc1c comp out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
+XCc1d comp out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
+XCc2a csw out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3  ; 6 pF in four units, 1.2 V range only
+XCc2b csw out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
+XCc2c csw out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
+XCc2d csw out sky130_fd_pr__cap_mim_m3_1 W=27.3 L=27.3
 
 * range switch for Cc2
 XMsn comp range_b csw vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,12 +76,5 @@ XMinvn range_b range_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 
 XMenp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMenn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoo out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off-leakage 15 pA at fast_hot in the 2.4 V range, pd bench
-
-* wire load estimate
-Cw_tail tail vss 5f
-Cw_o1 o1 vss 5f
-Cw_comp comp vss 10f
-Cw_out out vss 20f
-Cw_enb enb vss 5f
 
 .ends hulref_buffer
