@@ -97,8 +97,4 @@ XMmp mid range_b fb vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 p
 XMinvp range_b range_sel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvn range_b range_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate
-Cw_mid mid vss 20f
-Cw_fb fb vss 5f
-
 .ends hulref_range
