@@ -40,14 +40,19 @@ set wr_vecnames
 save vref i(vdd) xdut.gate xdut.vbn xdut.vbp
 save @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 save @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-save @m.xdut.xbuf.xmoo.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbuf.xmoo.msky130_fd_pr__nfet_g5v0d10v5[ibd]
+* The buffer's vref switch is looked up by its terminals, since an extracted cell numbers its devices anew.
+* ngspice lowers the case of a control line, so the project's path comes in through setcs.
+setcs project = '$ROOT'
+set vref_switch_id = `python3 $project/hulref/probe.py cells.spice hulref_buffer xdut.xbuf --drain out --gate enb --source vss --quantity id`
+set vref_switch_ibd = `python3 $project/hulref/probe.py cells.spice hulref_buffer xdut.xbuf --drain out --gate enb --source vss --quantity ibd`
+save $vref_switch_id $vref_switch_ibd
 tran 10n $&stop 0 50n
 wrdata pd.txt v(vref) i(vdd) v(xdut.gate) v(xdut.vbn) v(xdut.vbp)
 
 * off-state leakage of the switches into the pass gate, vbn and vref while en is high
 let leak_gate = abs(@m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[ibd])
 let leak_vbn = abs(@m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-let leak_vref = abs(@m.xdut.xbuf.xmoo.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xbuf.xmoo.msky130_fd_pr__nfet_g5v0d10v5[ibd])
+let leak_vref = abs({$vref_switch_id} - {$vref_switch_ibd})
 meas tran leak_gate_max max leak_gate from=0 to=$&en_fall
 meas tran leak_vbn_max max leak_vbn from=0 to=$&en_fall
 meas tran leak_vref_max max leak_vref from=0 to=$&en_fall
