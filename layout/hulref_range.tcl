@@ -6,6 +6,7 @@ load hulref_range
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# divider node that feeds the 2.4 V range back
 set feedback_tap mid
 
 # Generated MOS geometry, relative to the centre of the diffusion
