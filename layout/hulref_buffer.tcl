@@ -47,6 +47,12 @@ proc via3 {x y} {
 }
 
 proc stack {x y} { via1 $x $y; via2 $x $y }
+
+proc riser {x from to} {
+    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
+    via1 $x $to
+}
+
 proc vwire3 {x y1 y2} { rect met3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 proc hwire3 {y x1 x2} { rect met3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
 
@@ -62,8 +68,9 @@ rect met1 0 41.8 $right_x 42.8
 set vss_ring [expr {$nmos_y - $nmos_w / 2.0 - 0.655}]
 set vdd_ring [expr {$pmos_y + $pmos_w / 2.0 + 0.655}]
 
-# mirror load and output sink. Their rings cannot be shared, since the HV
-# n-tip implants of two rings overlapped lie 0.66 um apart (hvntm.2).
+# mirror load and output sink
+# Two NMOS rings laid over each other leave their HV n-tip implants 0.66 um
+# apart (hvntm.2), so these rings stand 1.5 um apart.
 set mirror_x 12.0
 set sink_x [expr {$mirror_x + [ring_x 2 4] + 1.5 + [ring_x 12 4]}]
 fet n mirror $mirror_x $nmos_y $nmos_w 4 2 top
@@ -192,8 +199,8 @@ set small_n 3.0
 set small_p 12.5
 set switch_n 4.5
 set switch_p 14.0
-set small_vss_ring 1.845
-set small_vdd_ring 13.655
+set small_vss_ring [expr {$small_n - 0.5 - 0.655}]
+set small_vdd_ring [expr {$small_p + 0.5 + 0.655}]
 set small_rail 17.3
 rect met1 80.5 $small_rail $right_x [expr {$small_rail + 1.0}]
 rect met1 [expr {$right_x - 1.0}] $small_rail $right_x 42.8
@@ -261,10 +268,6 @@ set lane_en 10.2
 set small_pad_n [expr {$small_n + 0.5 + [pad_offset n]}]
 set small_pad_p [expr {$small_p - 0.5 - [pad_offset p]}]
 set switch_pad_n [expr {$switch_n + 2.0 + [pad_offset n]}]
-proc riser {x from to} {
-    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
-    via1 $x $to
-}
 riser $switch_x $switch_pad_n $lane_b
 hwire met2 $lane_b $switch_x $range_b_x
 via2 $range_b_x $lane_b
@@ -284,6 +287,8 @@ riser $oo_x $small_pad_n $lane_b
 hwire met2 $lane_b $enb_x $oo_x
 
 # Miller capacitors: two 2 x 2 MIM blocks with one bottom plate (out)
+# The generator joins an array's plates along its columns only, so a metal 4
+# bar joins each block's top plates and one metal 3 sheet all bottom plates.
 set mim_y [expr {$mim_top - 28.3}]
 set cc1_x 30.0
 set cc2_x [expr {$cc1_x + 59.52 + 1.0}]
@@ -293,7 +298,7 @@ foreach name {cc1 cc2} x [list $cc1_x $cc2_x] {
 }
 rect met3 [expr {$cc1_x - 29.76}] [expr {$mim_y - 28.3}] [expr {$cc2_x + 29.76}] $mim_top
 
-# comp over cc2's top plate to cc1's, csw straight down to cc2's
+# comp above cc2's top bar to cc1's, csw straight down to cc2's
 set comp_drop 55.0
 via3 $comp_x $comp_low
 rect met4 $comp_drop [expr {$comp_low - 0.2}] [expr {$comp_x + 0.2}] [expr {$comp_low + 0.2}]

@@ -16,7 +16,8 @@ proc finger_x {x nf l k} { return [expr {$x - [diff_half $nf $l] + 0.29 + $l / 2
 proc ring_x {nf l} { return [expr {[diff_half $nf $l] + 0.525}] }
 proc pad_offset {kind} { return [expr {$kind eq "n" ? 0.275 : 0.32}] }
 
-# Places a transistor by the centre of its diffusion, gates on one side only
+# Places a transistor by the centre of its diffusion, gates on one side only.
+# The generator then centres the cell half a contact row away.
 proc fet {kind name x y w l nf gates} {
     set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
     set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
