@@ -66,7 +66,10 @@ XMpc1 x vbpc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32
 XMpc2 out vbpc c2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * compensation, to vdd so the pass gate follows the supply
-XCc out vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50  ; 5 pF, the filter capacitor adds to it below the filter pole
+XCc1 out vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25  ; 5 pF in four units (the kit draws a MIM up to 30 um a side), the filter capacitor adds to it below the filter pole
+XCc2 out vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCc3 out vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCc4 out vdd sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * ripple filter
 XRf1 out rf1 vss sky130_fd_pr__res_high_po W=0.35 L=108  ; narrowest drawable width keeps 1 Mohm short
@@ -79,19 +82,14 @@ XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po W=0.35 L=108
 XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po W=0.35 L=108
 XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po W=0.35 L=108
 XRf10 rf9 gate vss sky130_fd_pr__res_high_po W=0.35 L=108
-XCf gate vdd sky130_fd_pr__cap_mim_m3_1 W=70 L=70  ; 10 pF, pole near 16 kHz, three times the loop crossing
-
-* wire load estimate
-Cw_out out vss 20f
-Cw_x x vss 10f
-Cw_n1 n1 vss 5f
-Cw_n2 n2 vss 5f
-Cw_c1 c1 vss 5f
-Cw_c2 c2 vss 5f
-Cw_s1 s1 vss 5f
-Cw_s2 s2 vss 5f
-Cw_m1 m1 vss 5f
-Cw_m2 m2 vss 5f
-Cw_gate gate vss 10f
+XCf1 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3  ; 10 pF in nine units, pole near 16 kHz, three times the loop crossing
+XCf2 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf3 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf4 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf5 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf6 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf7 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf8 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
+XCf9 gate vdd sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3
 
 .ends hulref_ota
