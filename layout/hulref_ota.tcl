@@ -15,9 +15,9 @@ proc via3 {x y} {
 }
 
 # A gate contact strip is too close to the drain and source strips for a via, so the via sits
-# beyond it and a short met1 piece joins them.
-proc gate_via {x strip_y dir} {
-    set y [expr {$strip_y + $dir * 0.35}]
+# beyond it (by default 0.35 um) and a met1 piece joins them.
+proc gate_via {x strip_y dir {y ""}} {
+    if {$y eq ""} { set y [expr {$strip_y + $dir * 0.35}] }
     rect met1 [expr {$x - 0.16}] [expr {min($strip_y, $y) - 0.115}] [expr {$x + 0.16}] [expr {max($strip_y, $y) + 0.115}]
     via1 $x $y
     return $y
@@ -90,7 +90,8 @@ hwire met1 -$res_pad [expr {[slot_x $sink_x0 [expr {$sink_last - 2}]] - 0.16}] [
 
 # Spines: one met3 line a net, between the resistor rows and the transistors
 
-set spine_order {m1 m2 s1 s2 vss d1 d2 sw swb p1 p2 x vdd}
+# The vss and vdd spines keep sw and swb away from the unchopped side's d and p spines.
+set spine_order {m1 m2 s1 s2 d1 d2 vss sw swb vdd p1 p2 x}
 set spine_x0 81.5
 set spine [dict create]
 foreach net $spine_order {
@@ -181,7 +182,12 @@ set sink_ring_y [expr {$y_sink - 2.965}]
 ring_via [lindex $sink_xs 0] $sink_ring_y
 bus vss $sink_ring_y [lindex $sink_xs 0]
 
-# NMOS output chopper: gates sw swb swb sw, mirror-symmetric so that sw and swb see the same load
+# Output chopper. An edge of sw or swb that reaches d1 and d2 (or p1 and p2) unequally is
+# demodulated by the chopper itself into an offset: 1 fF of imbalance moved VREF by millivolts.
+# The gate buses therefore run outside the switches' rings, and the rings, tied to vss or vdd on
+# met2, shield every bus of the unchopped side from them.
+
+# NMOS switches: gates sw swb swb sw, mirror-symmetric so that sw and swb see the same load
 set switch_xs {}
 for {set k 0} {$k < 4} {incr k} { lappend switch_xs [expr {$switch_x0 + $k * $switch_pitch}] }
 foreach x $switch_xs name {mcn1 mcn3 mcn4 mcn2} {
@@ -189,13 +195,13 @@ foreach x $switch_xs name {mcn1 mcn3 mcn4 mcn2} {
 }
 set nswitch_sides {{d1 n1} {d1 n2} {n1 d2} {n2 d2}}
 set nswitch_gates {sw swb swb sw}
-set ncas_bus {swb -1.625 d1 -0.75 n1 -0.25 n2 0.25 d2 0.75 sw 1.625 x -4.0 out 4.0}
+set ncas_bus {swb -2.6 n1 -0.75 d1 -0.25 d2 0.25 n2 0.75 sw 2.6 x -4.0 out 4.0}
 foreach x $switch_xs sides $nswitch_sides gate $nswitch_gates {
     foreach net $sides side {-1 1} {
         via1 [expr {$x + $side * $switch_strip}] [expr {$y_ncas + [dict get $ncas_bus $net]}]
     }
     set dir [expr {$gate eq "sw" ? 1 : -1}]
-    gate_via $x [expr {$y_ncas + $dir * 1.275}] $dir
+    gate_via $x [expr {$y_ncas + $dir * 1.275}] $dir [expr {$y_ncas + [dict get $ncas_bus $gate]}]
 }
 set switch_right [expr {[lindex $switch_xs 3] + $switch_strip}]
 foreach net {d1 d2} { bus $net [expr {$y_ncas + [dict get $ncas_bus $net]}] $switch_right }
@@ -206,6 +212,19 @@ foreach net {sw swb} {
     via2 [dict get $spine $net] $y
     reach $net $y
 }
+
+# Shields on both sides of each gate bus: the ring, contacted between neighbouring switches
+# where no gate connection passes, and an outer line that keeps x from swb.
+proc gate_shields {net y0 ring outer} {
+    global switch_xs switch_right
+    foreach side {-1 1} {
+        set y [expr {$y0 + $side * $ring}]
+        foreach k {0 2} { ring_via [expr {[lindex $switch_xs $k] + 1.075}] $y }
+        bus $net $y $switch_right
+        bus $net [expr {$y0 + $side * $outer}] $switch_right
+    }
+}
+gate_shields vss $y_ncas 1.965 3.3
 
 # NMOS cascodes, ABBA, W = 32 as two halves. Their ring stands apart from the switches' ring,
 # whose contacts lie on another pitch, and a met1 bridge joins the two.
@@ -243,19 +262,19 @@ set ncas_ring_y [expr {$y_ncas - 8.965}]
 ring_via [lindex $ncas_xs 0] $ncas_ring_y
 bus vss $ncas_ring_y [lindex $ncas_xs 0]
 
-# PMOS output chopper: gates swb sw sw swb
+# PMOS switches: gates swb sw sw swb
 foreach x $switch_xs name {mcp1 mcp3 mcp4 mcp2} {
     place sky130_fd_pr__pfet_g5v0d10v5 $name $x $y_pcas w 2 l 0.5 nf 1 guard 1
 }
 set pswitch_sides {{p1 c1} {p1 c2} {c1 p2} {c2 p2}}
 set pswitch_gates {swb sw sw swb}
-set pcas_bus {swb -1.67 p1 -0.75 c1 -0.25 c2 0.25 p2 0.75 sw 1.67 x -4.0 out 4.0}
+set pcas_bus {swb -2.65 p1 -0.75 c1 -0.25 c2 0.25 p2 0.75 sw 2.65 x -4.0 out 4.0}
 foreach x $switch_xs sides $pswitch_sides gate $pswitch_gates {
     foreach net $sides side {-1 1} {
         via1 [expr {$x + $side * $switch_strip}] [expr {$y_pcas + [dict get $pcas_bus $net]}]
     }
     set dir [expr {$gate eq "sw" ? 1 : -1}]
-    gate_via $x [expr {$y_pcas + $dir * 1.32}] $dir
+    gate_via $x [expr {$y_pcas + $dir * 1.32}] $dir [expr {$y_pcas + [dict get $pcas_bus $gate]}]
 }
 foreach net {p1 p2} { bus $net [expr {$y_pcas + [dict get $pcas_bus $net]}] $switch_right }
 foreach net {sw swb} {
@@ -264,6 +283,8 @@ foreach net {sw swb} {
     via2 [dict get $spine $net] $y
     reach $net $y
 }
+
+gate_shields vdd $y_pcas 2.01 3.35
 
 # PMOS cascodes side by side, then the tail source, all in one vdd well with the switches
 set pcas_x0 [expr {[lindex $switch_xs 3] + 1.065 + 8.815}]
@@ -412,7 +433,8 @@ set cf_vdd_y [edge_bar $cf_stripes $cf_top 1 [expr {$vdd_x - 0.2}] [expr {[linde
 via3 $vdd_x $cf_vdd_y
 reach vdd $cf_vdd_y
 
-# spines
+# spines; vss runs on up beside sw so that m1 and m2 never face it
+reach vss [expr {$y_pcas + 3.0}]
 dict for {net x} $spine {
     rect met3 [expr {$x - 0.2}] [expr {[dict get $spine_lo $net] - 0.2}] [expr {$x + 0.2}] [expr {[dict get $spine_hi $net] + 0.2}]
 }
