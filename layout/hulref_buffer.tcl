@@ -6,26 +6,6 @@ load hulref_buffer
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Generated MOS geometry, relative to the centre of the diffusion: strip k is
-# source or drain k, finger k the gate k.
-proc diff_half {nf l} { return [expr {($nf * $l + ($nf - 1) * 0.29) / 2.0 + 0.29}] }
-proc strip_x {x nf l k} { return [expr {$x - [diff_half $nf $l] + 0.145 + $k * ($l + 0.29)}] }
-proc finger_x {x nf l k} { return [expr {$x - [diff_half $nf $l] + 0.29 + $l / 2.0 + $k * ($l + 0.29)}] }
-proc ring_x {nf l} { return [expr {[diff_half $nf $l] + 0.525}] }
-proc pad_offset {kind} { return [expr {$kind eq "n" ? 0.275 : 0.32}] }
-
-# Places a transistor by the centre of its diffusion. With gate contacts on
-# one side only, the generator centres the cell half a contact row away.
-proc fet {kind name x y w l nf gates} {
-    set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
-    set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
-    switch $gates {
-        top    { place $device $name $x [expr {$y + $shift}] w $w l $l nf $nf guard 1 botc 0 }
-        bottom { place $device $name $x [expr {$y - $shift}] w $w l $l nf $nf guard 1 topc 0 }
-        both   { place $device $name $x $y w $w l $l nf $nf guard 1 }
-    }
-}
-
 # gate pads of fingers first to last, joined at exactly the pad height
 proc gate_bar {kind x y w l nf first last side} {
     set pad_y [expr {$y + $side * ($w / 2.0 + [pad_offset $kind])}]
@@ -33,28 +13,6 @@ proc gate_bar {kind x y w l nf first last side} {
         [expr {[finger_x $x $nf $l $last] + $l / 2.0 - 0.02}] [expr {$pad_y + 0.115}]
     return $pad_y
 }
-
-# a source strip run out to a rail, tied to the guard ring where it crosses it
-proc to_rail {x from ring rail} {
-    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $rail
-    mcon $x $ring
-}
-
-proc via3 {x y} {
-    rect met3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect met4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc stack {x y} { via1 $x $y; via2 $x $y }
-
-proc riser {x from to} {
-    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
-    via1 $x $to
-}
-
-proc vwire3 {x y1 y2} { rect met3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
-proc hwire3 {y x1 x2} { rect met3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
 
 # rows and rails
 set nmos_y 8.3

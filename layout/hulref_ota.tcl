@@ -8,12 +8,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # local helpers
 
-proc via3 {x y} {
-    rect met3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect met4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # A gate contact strip is too close to the drain and source strips for a via, so the via sits
 # beyond it (by default 0.35 um) and a met1 piece joins them.
 proc gate_via {x strip_y dir {y ""}} {

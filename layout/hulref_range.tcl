@@ -9,38 +9,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # divider node that feeds the 2.4 V range back
 set feedback_tap mid
 
-# Generated MOS geometry, relative to the centre of the diffusion
-proc diff_half {nf l} { return [expr {($nf * $l + ($nf - 1) * 0.29) / 2.0 + 0.29}] }
-proc strip_x {x nf l k} { return [expr {$x - [diff_half $nf $l] + 0.145 + $k * ($l + 0.29)}] }
-proc finger_x {x nf l k} { return [expr {$x - [diff_half $nf $l] + 0.29 + $l / 2.0 + $k * ($l + 0.29)}] }
-proc ring_x {nf l} { return [expr {[diff_half $nf $l] + 0.525}] }
-proc pad_offset {kind} { return [expr {$kind eq "n" ? 0.275 : 0.32}] }
-
-# Places a transistor by the centre of its diffusion, gates on one side only.
-# The generator then centres the cell half a contact row away.
-proc fet {kind name x y w l nf gates} {
-    set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
-    set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
-    if {$gates eq "top"} {
-        place $device $name $x [expr {$y + $shift}] w $w l $l nf $nf guard 1 botc 0
-    } else {
-        place $device $name $x [expr {$y - $shift}] w $w l $l nf $nf guard 1 topc 0
-    }
-}
-
-proc to_rail {x from ring rail} {
-    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $rail
-    mcon $x $ring
-}
-
-proc stack {x y} { via1 $x $y; via2 $x $y }
-proc vwire3 {x y1 y2} { rect met3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
-
-proc riser {x from to} {
-    rect met1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
-    via1 $x $to
-}
-
 # Divider row: the upper half (U) on odd slots runs from out on the left to
 # mid on the right, the lower half (L) on even slots back from mid to vss.
 set units 41
