@@ -33,6 +33,7 @@ layout:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_core.gds doc/hulref_core_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_ota.gds doc/hulref_ota_layout.png
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
