@@ -8,7 +8,7 @@ hulref wake: en rises with the supply steady, then VREF within 0.1 % of its fina
 .param drop_end = {drop_start + 10u}
 .param drop_level = {restart == 1 ? 0 : vdd}
 .param last_rise = {restart == 1 ? drop_end : en_rise}
-.param span = 400u
+.param span = 450u
 
 * supply, clock, static pins
 Vdd vdd 0 {vdd}

@@ -10,10 +10,11 @@ residual and a ripple. A 5-bit tap on the PTAT resistor is set once per part fro
 measurement at 27 C, and a two-stage buffer copies the tap (1.2 V range) or doubles it (2.4 V
 range).
 
-Every figure below comes from ngspice on the kit's transistor models, with the drawn
-hulref_core extracted from its layout (capacitance only) and the other seven leaves as
-schematics with estimated wire loads. The model rows compare the real-number model with that
-same circuit.
+Every figure below comes from ngspice on the kit's transistor models. Five leaves (hulref_core,
+hulref_ota, hulref_buffer, hulref_range and hulref_trim) are drawn and simulated as extracted
+from their layouts (capacitance only), and hulref_bias, hulref_startup and hulref_phase as
+schematics with estimated wire loads. Each run in the table of runs below names the view it
+used. The model rows compare the real-number model with the same circuit.
 
 Pins
 ----
@@ -681,7 +682,7 @@ mean over the last 20 us of a 120 us transient with en low, with clk at 200 kHz,
 with clkdiv high, and held high and held low. The four cases differ by less than 0.3 nA.
 Waking up is the power-on sequence: the start-up is re-armed when en rises and pulls the pass
 gate down until the core conducts. The wake-up bench starts from the state with en low and
-fails its run unless VREF has settled within its 400 us span. With en high every power-down
+fails its run unless VREF has settled within its 450 us span. With en high every power-down
 switch is off, and its leakage into the pass gate, vbn or VREF is at most 15.1 pA at fast_hot
 (CI, row pd_switch_leakage, against 1 nA).
 
@@ -775,81 +776,72 @@ selector's) are left out of the groups, and together they change the total by le
 Area
 ----
 
-hulref_core is drawn at 160.21 x 70.56 um, 11,304 um2, as signoff measures it from the layout.
-The other blocks are not drawn yet, so the whole IP's area is an estimate. ``python3 -m
-hulref.area`` sums the device areas in each leaf netlist: W x L of every MOS, the body W x L of
-every res_high_po, W x L of every MIM capacitor and the 3.98 um square cell of every PNP. The
-drawn core is 3.61 times its own device area of 3,131 um2, and we take that factor for wiring
-and spacing everywhere.
+Five leaves are drawn, and their areas are the bounding boxes of their layouts as signoff
+measures them. The bias, start-up and phase generator are not drawn yet, and ``python3 -m
+hulref.area`` estimates them from their device areas (W x L of every MOS, the body W x L of every
+res_high_po, W x L of every MIM capacitor) times the factor of the drawn leaves, which is their
+drawn area over their own device area, 90,469 / 33,470 = 2.70.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 14 14 12 14
+   :widths: 22 18 16 16 28
 
    * - block
-     - MOS
-     - resistors
-     - capacitors
-     - PNPs
-     - sum (um2)
+     - size (um)
+     - area (um2)
+     - device area (um2)
+     - source
    * - hulref_core
-     - 513
-     - 2,222
-     - 0
-     - 396
+     - 160.21 x 70.56
+     - 11,304
      - 3,131
+     - drawn
    * - hulref_ota
-     - 2,320
-     - 9,853
-     - 7,400
-     - 0
-     - 19,573
+     - 196.92 x 249.68
+     - 49,167
+     - 19,559
+     - drawn
    * - hulref_buffer
-     - 1,024
-     - 102
-     - 5,962
-     - 0
+     - 120.28 x 103.30
+     - 12,425
      - 7,088
-   * - hulref_bias
-     - 906
-     - 5,830
-     - 0
-     - 0
-     - 6,736
+     - drawn
    * - hulref_range
-     - 5
-     - 2,782
-     - 0
-     - 0
+     - 215.43 x 33.56
+     - 7,230
      - 2,787
+     - drawn
    * - hulref_trim
-     - 67
-     - 838
-     - 0
-     - 0
+     - 223.34 x 46.31
+     - 10,343
      - 905
+     - drawn
+   * - hulref_bias
+     -
+     - 18,207
+     - 6,736
+     - estimate
    * - hulref_phase
+     -
+     - 532
      - 197
-     - 0
-     - 0
-     - 0
-     - 197
+     - estimate
    * - hulref_startup
+     -
+     - 173
      - 64
-     - 0
-     - 0
-     - 0
-     - 64
+     - estimate
    * - all
-     - 5,096
-     - 21,628
-     - 13,362
-     - 396
-     - 40,482
+     -
+     - 109,383
+     - 40,468
+     -
 
-The estimate for the whole IP is 40,482 um2 x 3.61, about 146,000 um2 (0.15 mm2). It is likely
-high, because the MIM capacitors (a third of the device area) can be placed over other devices
-and need little spacing, while the core's factor includes its dummy PNPs and guard rings.
+The whole IP is about 109,000 um2 (0.11 mm2) before the leaves are placed and wired together.
+The amplifier's two rows of 245 um degeneration resistors set its height, and its MIM capacitors
+(Cc and Cf, 7,386 um2) take a third of its area. The trim string is the loosest of the drawn
+leaves, at 11 times its device area, because its 33 segments sit at a 6.5 um pitch above a
+selector tree spread to the same width.
 
 Model
 -----
@@ -912,3 +904,9 @@ Curves
 
    hulref_core as drawn, 160.21 x 70.56 um. Made by ``make layout-plot`` from the layout
    written by ``make layout``.
+
+.. figure:: hulref_ota_layout.png
+
+   hulref_ota as drawn, 196.92 x 249.68 um: the mirror and sink degeneration strings in two
+   rows on the left, Cf and Cc as MIM arrays, the filter string on the right and the transistor
+   rows below. Made by ``make layout-plot`` from the layout written by ``make layout``.

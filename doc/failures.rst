@@ -299,3 +299,71 @@ The start-up bench ran to 1.3 ms after its ramp, although every start settled wi
 the supply passing 3.0 V. It now stops 0.5 ms after the ramp, and a start that is not within
 0.1 % of its final average before the last two windows of ten periods, or whose two windows
 differ by more than 0.01 %, fails the run instead of printing the span.
+
+Chopped offset from the output chopper's gate buses
+---------------------------------------------------
+The first drawing of hulref_ota ran the d1 and p1 buses beside swb and the d2 and p2 buses beside
+sw, so each clock edge coupled 1.9 fF more into one side of d and 1.5 fF more into one side of p
+than the other. The output chopper rectified the difference, and the chop bench at tt read a
+chopped offset of -5.3 mV with the extracted amplifier. Grounded shields now run on both sides
+of each gate bus and the spine order keeps sw and swb away from the d and p spines, which left
+0.000 fF and 0.013 fF of imbalance and -0.08 mV (-0.05 mV with the amplifier as schematic). A
+second coupling of 0.27 fF between the met3 spines of m2 and sw, 6 um apart, went to zero once
+the vss spine was extended between them.
+
+MIM capacitors larger than the generator draws
+----------------------------------------------
+The kit's MIM generator stops at 30 um a side, and netgen compares each parallel capacitor's W
+and L, not the total, so the 50 um, 70 um and 54.6 um squares of the schematics could neither be
+drawn nor matched. Each is now an array of equal units in both the schematic and the layout: Cc
+four 25 um units and Cf nine 23.3 um units in hulref_ota, Cc1 and Cc2 four 27.3 um units each in
+hulref_buffer. The generator joins the plates of an array along its columns only, so the buffer
+draws its blocks with bconnect 0, joins the top plates with a met4 bar and the bottom plates with
+one met3 sheet. A via3 landing for out, 0.4 um from Cc's bottom plate, broke capm.2b and capm.11,
+and the bar was moved 1.6 um outside the array.
+
+NMOS guard rings laid over each other
+-------------------------------------
+Two NMOS rings laid over each other, as the core does with its PMOS pair, leave their HV n-tip
+implants 0.66 to 0.68 um apart, under the 0.7 um of hvntm.2. The buffer's mirror and output sink
+now have rings 1.5 um apart, and the amplifier's NMOS pitches grew by 0.02 um. Where two rings of
+different devices then overlapped 0.02 um off, their contacts merged into shapes that broke
+licon.1 and licon.3, so the switch ring and the cascode ring of hulref_ota stand apart and are
+joined by a met1 bridge.
+
+Generated transistors off their placed centre
+---------------------------------------------
+With gate contacts on one side only, the MOS generator centres its cell half a contact row
+away from the diffusion, 0.155 um for the NMOS and 0.18 um for the PMOS, so devices placed by
+their bounding box missed their wiring. The helper fet in layout/draw.tcl places a transistor by
+its diffusion centre. A 0.32 um met1 bar across the gate pads came within 0.115 um of the source
+and drain strip ends, so gate bars are drawn at exactly the pad height.
+
+Probes of renumbered devices
+----------------------------
+Magic's extraction numbers the devices of a drawn leaf anew, so the pd bench's probe of the
+buffer's vref switch (@m.xdut.xbuf.xmoo) named no device once the buffer was drawn. The bench now
+asks hulref/probe.py for the switch by its terminals (drain on out, gate on enb, source on vss)
+in the run's own netlist, and a run whose probe finds no such device, or more than one, is void.
+ngspice lowers the case of a control line, backquoted commands included, so the project's path
+reaches the command through setcs. The pd figures did not move: 15.127 pA at fast_hot before
+and after.
+
+Wire loads and labels in the generated trim netlist
+---------------------------------------------------
+hulref/gen_trim.py still wrote estimated wire loads (1 fF on each tap and 5 fF on vtrim), which
+LVS refuses as ideal capacitors once the string is drawn. The generator no longer writes them.
+Magic moved port labels that sat on a via to the via layer (vtrim, trim_hi) and one placed past
+the end of its track into empty space (trim3), so each label now sits on plain metal within its
+track, and the Magic log of the build then held no "Moving label" line.
+
+Wake-up span with the drawn amplifier
+-------------------------------------
+With the amplifier, buffer, range divider and trim string extracted, the first CI run voided
+the wake bench at slow_cold in both ranges: 400 us after en rose, the last two windows of VREF
+still differed by 113 and 118 ppm against 100. After its start-up overshoot VREF dips to about
+0.88 V and recovers with the core loop's time constant, about 30 us at slow_cold, and the
+extracted amplifier delays that recovery by about 20 us. Copies of the run with one leaf at a
+time put back as schematic showed the amplifier alone to be the cause (52 ppm with its
+schematic). The span is now 450 us, which left 15.6 and 17.5 ppm at slow_cold and moved
+settle_ms from 0.252 to 0.271 ms against the 1 ms row.

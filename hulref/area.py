@@ -11,6 +11,10 @@ CELLS = REPO / "cells"
 # drawn leaves, width and height in um as signoff measures them from the layout
 DRAWN = {
     "hulref_core": (160.21, 70.56),
+    "hulref_ota": (196.92, 249.68),
+    "hulref_buffer": (120.28, 103.30),
+    "hulref_range": (215.43, 33.56),
+    "hulref_trim": (223.34, 46.31),
 }
 
 # The kit's fixed pnp_05v5_W0p68L0p68 cell is 3.98 um square, so it counts whole

@@ -12,11 +12,12 @@ any duty from 25 to 75 % in place of a 200 kHz clock of 50 +/- 0.5 %.
 Every block is SPICE on g5v0d10v5 MOS, pnp_05v5_W0p68L0p68, res_high_po and cap_mim_m3_1, one
 leaf a file in cells/. cells/hulref_trim.spice is typed out by hulref/gen_trim.py. The unit
 resistor strings of cells/hulref_core.spice were first typed out by a short script that is not
-kept, and the file has been edited by hand since. The other leaves are hand-written. The core
-(hulref_core) is drawn in layout/hulref_core.tcl, and every row of the sign-off simulates its
-extraction (capacitance only) with the other seven leaves as schematics. model/hulref.sv is a
-real-number SystemVerilog model of VREF for the chip's mixed-signal simulations, fitted to the
-transistors at each corner, and doc/datasheet.rst is the datasheet.
+kept, and the file has been edited by hand since. The other leaves are hand-written. Five leaves
+are drawn, each by its own Magic script in layout/: hulref_core, hulref_ota, hulref_buffer,
+hulref_range and hulref_trim. Every row of the sign-off simulates their extractions
+(capacitance only) with hulref_bias, hulref_startup and hulref_phase as schematics.
+model/hulref.sv is a real-number SystemVerilog model of VREF for the chip's mixed-signal
+simulations, fitted to the transistors at each corner, and doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -92,18 +93,36 @@ the range. The same code serves both ranges, since the buffer doubles the same V
 
 ## Layout
 
-hulref_core is drawn by layout/hulref_core.tcl from the kit's Magic device generators, with
-boxes, paint and vias for the wiring: the 5 x 5 PNP array (Q1 in the centre, the eight Q2 units
-around it, sixteen dummies), the 67 res_high_po units of R1, R2 and R3 in one row (R1 and R2
-interdigitated unit by unit, R3 in the centre, a dummy at each end), the input pair as a
-common-centroid quad of W=8 halves in one n-well tied to tail, and the four input switches
-beside it. The drawn area is 160.21 x 70.56 um (11,304 um2), as signoff measures it.
-signoff/hulref_core.toml holds it to zero DRC errors (KLayout's deck and Magic's full rules), an
-LVS match and the row core_vtrim_code16, and the planted layout fault (one Q2 emitter tied to
-the dummies) must be caught by LVS. `make layout` writes build/layout/hulref_core.gds and
-`make layout-plot` the picture below.
+Each drawn leaf is one Magic script, layout/hulref_LEAF.tcl, that places the kit's device
+generators (`magic::gencell sky130::...`) and draws the wiring with boxes, paint and vias.
+layout/draw.tcl holds the few helpers they share (rectangles, vias, placing a generated device
+or a transistor by its diffusion centre, pin labels). The core's track assignment is the only
+automatic wiring. Every port is labelled on metal in the leaf's top cell, and so is every inner
+net that a bench sets or probes (xota.out and xota.rf1 to rf9 for the chop bench's .ic).
+
+| leaf | what is matched and how | size (um) | area (um2) |
+|---|---|---|---|
+| hulref_core | 5 x 5 PNP array (Q1 in the centre, eight Q2 around it, sixteen dummies); R1, R2 and R3 in one row of 67 res_high_po units, R1 and R2 interdigitated unit by unit, R3 in the centre, a dummy at each end; input pair as a common-centroid quad of W=8 halves in one n-well on tail; the four input switches beside it | 160.21 x 70.56 | 11,304 |
+| hulref_ota | sink and mirror degeneration strings (334 and 445 kohm, L=240 units) in two rows, each pair laid ABBA with a dummy at each end; sinks, mirror and NMOS cascodes in ABBA halves, PMOS cascodes side by side; output chopper mirror-symmetric with equal, shielded sw and swb buses; Cc and Cf as MIM arrays beside the amplifier | 196.92 x 249.68 | 49,167 |
+| hulref_buffer | input pair as an ABBA quad of its W=10 halves in one n-well on tail; mirror pair side by side; Cc1 and Cc2 as MIM arrays | 120.28 x 103.30 | 12,425 |
+| hulref_range | the two 41-unit halves of the divider interdigitated unit by unit, a dummy at each end, feedback select beside mid | 215.43 x 33.56 | 7,230 |
+| hulref_trim | the 31 segments in one row in code order with a dummy at each end, taps taken at the contact heads, the switch tree below | 223.34 x 46.31 | 10,343 |
+
+The areas are the layouts' bounding boxes as signoff measures them. hulref_bias, hulref_startup
+and hulref_phase are not drawn yet, and the datasheet estimates the whole IP at about
+0.11 mm2 (doc/datasheet.rst, Area).
+
+Each drawn leaf has its own analog configuration, signoff/hulref_LEAF.toml, which brings the
+other seven leaves in as schematics and holds the leaf to zero DRC errors (KLayout's deck and
+Magic's full rules), an LVS match and one row of its own at the three corners: core_vtrim_code16,
+ota_core_loop_pm, buffer_drawn_loop_pm (both ranges), range_function_2v4 and trim_drawn_step.
+The planted layout fault (one Q2 emitter tied to the dummies) must be caught by the core's LVS.
+`make layout` writes every drawn leaf's GDS to build/layout, and `make layout-plot` the pictures
+of the core and the amplifier below.
 
 ![hulref_core layout](doc/hulref_core_layout.png)
+
+![hulref_ota layout](doc/hulref_ota_layout.png)
 
 ## Results
 
@@ -244,8 +263,8 @@ Python packages before the first `make test`:
 signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN.
 
     make demo           # whole circuit at tt: VREF at code 16, then the trim code and VREF after trim in both ranges
-    make test           # pytest, the core layout, then signoff run on each configuration in signoff/
-    make layout         # the core's GDS in build/layout
+    make test           # pytest, the layouts, then signoff run on each configuration in signoff/
+    make layout         # every drawn leaf's GDS in build/layout
     make crossings      # each block's shortest bench at four crossings of the ranges
     make characterise   # clock stop, DC load, load step and restart at the three corners
     make model-sweep    # the fitted model over every code, -40 to 85 C, 3.0 to 3.6 V, both ranges
