@@ -365,5 +365,5 @@ still differed by 113 and 118 ppm against 100. After its start-up overshoot VREF
 0.88 V and recovers with the core loop's time constant, about 30 us at slow_cold, and the
 extracted amplifier delays that recovery by about 20 us. Copies of the run with one leaf at a
 time put back as schematic showed the amplifier alone to be the cause (52 ppm with its
-schematic). The span is now 450 us, which left 15.6 and 17.5 ppm at slow_cold and moved
-settle_ms from 0.252 to 0.271 ms against the 1 ms row.
+schematic). The span is now 450 us, which leaves 15.6 and 17.5 ppm at slow_cold, where the wake
+time reads 0.271 ms (0.252 ms with the amplifier as schematic) against the 1 ms row.
