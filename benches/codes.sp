@@ -1,5 +1,6 @@
 hulref codes: trim tap over the 32 codes in both static phases
 .include cells/hulref.spice
+.options klu
 
 * supply, static clock, pins
 Vdd vdd 0 {vdd}

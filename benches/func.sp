@@ -1,5 +1,6 @@
 hulref func: chopped VREF at code 16, 100 pF
 .include cells/hulref.spice
+.options klu
 
 * supply, clock, static pins
 Vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 hulref iq: mean supply current over whole chopper periods, no DC load
 .include cells/hulref.spice
+.options klu
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 PULSE(0 {vdd} 0 10n 10n {2.5u-10n} 5u)
 Rclk clksrc clk 1k

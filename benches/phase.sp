@@ -2,7 +2,7 @@ hulref phase: input chopper gaps and the output chopper's crossing inside them, 
 .include cells/hulref.spice
 * The default truncation error let the edges move by up to 0.9 ns from one netlist to the next
 * at slow_cold, so it is tightened here at about a tenth more CPU time.
-.options trtol=1
+.options trtol=1 klu
 
 * supply, clock, static pins
 Vdd vdd 0 {vdd}
