@@ -163,10 +163,10 @@ table of runs below.
      - both ranges, 3.0 to 3.6 V, -40 to 85 C, 24 mismatch samples
      -
      - 0.259 / 0.263
-     - 0.584
+     - 0.554
      - %
      - at most 1
-     - 0.416
+     - 0.446
      - CI, T
    * - box-method coefficient after trim
      - tt, 1.2 V range, -40 to 85 C
@@ -181,55 +181,55 @@ table of runs below.
      - tt, 1.2 V range, 24 samples
      -
      -
-     - 48.4
+     - 38.3
      - ppm/C
      - at most 60
-     - 11.6
+     - 21.7
      - CI
    * - VREF error at code 16, chopped, untrimmed
      - both ranges, every corner
-     - -0.182
-     - 0.033 / 0.030
-     - 0.249
+     - -0.186
+     - 0.030 / 0.027
+     - 0.246
      - %
      - -2 to 2 (tt -1 to 1)
      - 1.75
-     - CI, K
+     - CI
    * - residual offset at VREF, chopped, 3 sigma
      - tt, 1.2 V range, 16 samples
-     - -0.786
+     - -0.662
      -
      -
      - mV
      - -1 to 1
-     - 0.214
+     - 0.338
      - CI
    * - residual offset at VREF, chopped, worst sample
      - tt, 1.2 V range, 16 samples
-     - -0.724
+     - -0.386
      -
      -
      - mV
      - -1 to 1
-     - 0.276
+     - 0.614
      - CI
    * - residual offset at VREF, chopped, corners
      - 1.2 V range, no mismatch
-     - -0.074
-     - -0.050
+     - -0.110
+     - -0.079
      -
      - mV
      - -1 to 1
-     - 0.926
-     - CI, H
+     - 0.890
+     - CI
    * - unchopped offset at VREF, 3 sigma (stretch)
      - tt, 1.2 V range, 16 samples
      -
      -
-     - 27.4
+     - 27.1
      - mV
      - -1 to 1
-     - -26.4
+     - -26.1
      - CI
    * - residual offset at clk duty 49.5 and 50.5 %
      - tt, 1.2 V range, 4 samples
@@ -252,39 +252,39 @@ table of runs below.
    * - chopper phase asymmetry, clkdiv high, clk duty 30 and 70 % at 400 kHz
      - every corner
      -
-     - 0.0026
-     - 0.0057
+     - 0.0032
+     - 0.0077
      - % of period
      - at most 0.05
-     - 0.044
+     - 0.042
      - CI
    * - ripple at VREF, peak to peak
      - both ranges, 100 pF, 16 samples
      -
-     - 0.0039 / 0.0023
-     - 0.0226
+     - 0.0031 / 0.0019
+     - 0.0225
      - % of VREF
      - at most 0.15
      - 0.127
-     - CI, H
+     - CI
    * - supply rejection at 1 kHz
      - both ranges
      - 52.2
      - 59.8 / 53.8
-     - 61.1
+     - 61.2
      - dB
      - at least 45
-     - 7.16
-     - CI, K
+     - 7.19
+     - CI
    * - start-up to 0.1 % of final average
      - ramps of 10 us and 1 ms, both ranges
      -
-     - 0.200 / 0.049
-     - 0.236
+     - 0.211 / 0.068
+     - 0.249
      - ms
      - at most 1
-     - 0.764
-     - CI, P
+     - 0.751
+     - CI
    * - supply current
      - tt, 3.3 V, no DC load
      -
@@ -293,10 +293,10 @@ table of runs below.
      - uA
      - at most 120
      - 50.3
-     - CI, K
+     - CI
    * - supply current, en low
      - every clock case, 1.2 V range
-     - 0.0007
+     - 0.0008
      - 0.0010
      - 0.0075
      - uA
@@ -305,9 +305,9 @@ table of runs below.
      - CI
    * - VREF 50 us after en falls
      - both ranges
-     - 0.003
+     - 0.004
      - 0.009 / 0.005
-     - 0.012
+     - 0.011
      - mV
      - at most 10
      - 9.99
@@ -323,31 +323,31 @@ table of runs below.
      - CI
    * - wake-up from en rising to 0.1 % of final average
      - both ranges
-     - 0.195
-     - 0.212 / 0.212
-     - 0.250
+     - 0.205
+     - 0.229 / 0.230
+     - 0.271
      - ms
      - at most 1
-     - 0.750
+     - 0.729
      - CI
    * - wake-up after en drops for 10 us during a start-up
      - 1.2 V range, from the last rise
-     - 0.174
-     - 0.206
-     - 0.245
+     - 0.183
+     - 0.216
+     - 0.256
      - ms
      - at most 1
-     - 0.755
+     - 0.744
      - CI
    * - output noise 10 Hz to 100 kHz, estimate (stretch)
      - 1.2 V range, static phases
-     - 70.8
-     - 83.3
-     - 95.3
+     - 69.6
+     - 81.9
+     - 93.6
      - uVrms
      - at most 50
-     - -45.3
-     - CI, K
+     - -43.6
+     - CI
    * - trim step
      - every corner
      - 0.195
@@ -356,7 +356,7 @@ table of runs below.
      - % of RPTAT
      - at most 0.2
      - 0.0021
-     - CI, K
+     - CI
    * - trim span below and above code 16
      - every corner
      - 3.026
@@ -365,63 +365,63 @@ table of runs below.
      - % of RPTAT
      - at least 3
      - 0.026
-     - CI, K
+     - CI
    * - core loop phase margin
      - both static phases
-     - 80.9
-     - 80.9
-     - 81.2
+     - 80.7
+     - 80.7
+     - 81.0
      - deg
      - at least 45
-     - 35.9
-     - CI, K
+     - 35.7
+     - CI
    * - core loop gain margin
      - both static phases
-     - 40.0
-     - 40.3
-     - 40.5
+     - 37.5
+     - 37.6
+     - 38.0
      - dB
      - at least 10
-     - 30.0
-     - CI, K
+     - 27.5
+     - CI
    * - buffer phase margin, 100 pF
      - both ranges
-     - 58.6
-     - 81.5 / 62.5
-     - 86.4
+     - 59.4
+     - 82.7 / 63.2
+     - 87.5
      - deg
      - at least 45
-     - 13.6
-     - CI, K
+     - 14.4
+     - CI
    * - buffer gain margin, 100 pF
      - both ranges
-     - 19.2
-     - 33.4 / 20.3
-     - 33.5
+     - 18.9
+     - 32.8 / 19.9
+     - 33.0
      - dB
      - at least 10
-     - 9.2
-     - CI, K
+     - 8.9
+     - CI
    * - model against transistors on VREF, largest difference
      - -40, 27 and 85 C, 3.0 and 3.6 V, codes 0, 16 and 31
      -
      - 1.02 / 2.07
-     - 1.53 / 3.09
+     - 1.54 / 3.10
      - mV
      - at most 2 / 4
-     - 0.47 / 0.91
-     - M
+     - 0.46 / 0.90
+     - CI
 
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
 except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
 typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
 temperature). The worst ripple, 0.0226 %, is 0.54 mV in the 2.4 V range, against 3.6 mV
-allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
+allowed. The worst start-up is at slow_cold with the 10 us ramp in the 1.2 V range. The two
 stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
 Noise and Clock.
 
-The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 283 to
-482 kHz (run K).
+The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 271 to
+462 kHz (CI).
 
 .. list-table:: Runs
    :header-rows: 1
@@ -433,7 +433,8 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
    * - CI
      - ``signoff run`` of each configuration in signoff/, as .ci/run makes it on a clean clone
        (the README's Results table, which gives each worst figure with its place)
-     - extracted core, other leaves schematic
+     - core, amplifier, buffer, range divider and trim string extracted, bias, start-up and
+       phase generator schematic
    * - K
      - ``signoff sim signoff/hulref.toml func psrr iq noise codes coreloop bufloop --samples 0 -j 2``
      - extracted core, other leaves schematic
@@ -463,11 +464,12 @@ The core loop crosses at 5.4 to 7.8 kHz over the corners and the buffer loop at 
      - ``signoff sim signoff/hulref.toml chop --corner tt --samples 32 --at range_sel=0 -j 8``
      - extracted core, other leaves schematic
 
-Runs K, H, T, P, M and C were made before the power-down and clock-divider modes were added.
-Where they overlap with this revision's CI without mismatch (supply rejection, supply current,
-noise, trim step and span, both loops, VREF at code 16 and the coefficient at tt) the CI
-figures agree with them in every digit shown here. Figures under mismatch come from this
-revision's CI alone, since the added devices changed the mismatch draws.
+Runs K, H, T, P, M and C were made before the power-down and clock-divider modes were added,
+and they, D and X with only the core drawn. Every figure that CI gives now comes from CI, which
+simulates five drawn leaves. The typical output error (T) and coefficient (P) are the trim
+bench's own figures at tt, which CI also gives for the coefficient: 15.03 ppm/C in both.
+Figures under mismatch come from this revision's CI alone, since the extracted leaves changed
+the mismatch draws.
 
 Trim procedure
 --------------
@@ -629,8 +631,8 @@ Start-up and restart
 --------------------
 
 From a supply ramp of 10 us or 1 ms, VREF is within 0.1 % of its final chopped average at
-most 0.236 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
-worst at slow_cold with the 10 us ramp in the 2.4 V range). hulref_startup pulls the pass gate
+most 0.249 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
+worst at slow_cold with the 10 us ramp in the 1.2 V range). hulref_startup pulls the pass gate
 down until the core's sense current flows, and then lets go (its kick net reaches at most
 15 mV over the whole trim sweep, CI row startup_release).
 
@@ -657,24 +659,24 @@ are held low, and an NMOS switch pulls vref to vss, so the ADC never sees a floa
      - fast_hot
      - limit
    * - supply current with en low, worst clock case (uA)
-     - 0.0010
+     - 0.0011
      - 0.0009
      - 0.0075
      - 0.1
    * - VREF 50 us after en falls, 1.2 V / 2.4 V range (mV)
      - 0.009 / 0.005
-     - 0.006 / 0.003
-     - 0.012 / 0.007
+     - 0.006 / 0.004
+     - 0.011 / 0.006
      - 10
    * - from en rising to VREF within 0.1 % of its final average (ms)
-     - 0.212
-     - 0.250
-     - 0.195
+     - 0.230
+     - 0.271
+     - 0.205
      - 1
    * - the same after en drops for 10 us during a start-up (ms)
-     - 0.206
-     - 0.245
-     - 0.174
+     - 0.216
+     - 0.256
+     - 0.183
      - 1
 
 All figures are from CI (rows pd_current, pd_vref, wake and wake_restart). The current is the
@@ -692,12 +694,13 @@ Noise
 The noise figures are estimates from ngspice's .noise in each static phase, since ngspice has
 no periodic noise analysis. They cannot show the chopper, which moves the flicker noise of the
 devices between the choppers up to 200 kHz, where the ripple filter and the loop attenuate it.
-Over the corners the estimate is 70.8 to 95.3 uVrms from 10 Hz to 100 kHz in the 1.2 V range,
-against the stretch limit of 50 uVrms.
+Over the corners the estimate is 69.6 to 93.6 uVrms from 10 Hz to 100 kHz in the 1.2 V range
+(CI), against the stretch limit of 50 uVrms.
 
 To see how much of it the chopper takes away, benches/plot_noise.sp prints every device's
 contribution in both static phases at tt (run P, bench plot_noise), and hulref/plot_noise.py
-adds them up by block, in power, averaged over the phases. The total is 83.3 uVrms.
+adds them up by block, in power, averaged over the phases. The total is 83.3 uVrms, with only
+the core drawn, against 81.9 uVrms in CI with the five leaves drawn.
 
 .. list-table::
    :header-rows: 1
@@ -865,8 +868,8 @@ the model bench with an error if any of them is wrong.
 The model bench fits the parameters at each corner from static-phase operating points of the
 whole circuit and of the buffer with its range divider, runs the model in Icarus at -40, 27 and
 85 C, 3.0 and 3.6 V, codes 0, 16 and 31 in both ranges, and compares vref_static with the
-transistors' static phases averaged. The largest difference is 1.53 mV in the 1.2 V range and
-3.09 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (run M). The model does
+transistors' static phases averaged. The largest difference is 1.54 mV in the 1.2 V range and
+3.10 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (CI). The model does
 not follow the loss of amplifier gain at 85 C and 3.0 V, where VREF moves by 1.5 to 2.7 mV/V
 with the supply against 0.12 to 0.16 mV/V at 27 C, because k_vdd is fitted at 27 C.
 ``make model-sweep`` runs the fitted model over every code, -40 to 85 C in 5 C steps, three

@@ -127,71 +127,76 @@ of the core and the amplifier below.
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in signoff/ that .ci/run
-made on a clean clone, with the circuit as committed here: the extracted core (capacitance
-only) and the other leaves as schematics. Worst is the figure furthest towards its limit over
-the corners, ranges and mismatch samples that the row asks for, and the margin is its distance
-from the nearer limit. model_k_range_2v4 and the rows from phase_overlap on are the project's
-own, and core_vtrim_code16 is the drawn core's row in signoff/hulref_core.toml.
+made on a clean clone, with the circuit as committed here: hulref_core, hulref_ota,
+hulref_buffer, hulref_range and hulref_trim extracted from their layouts (capacitance only), and
+hulref_bias, hulref_startup and hulref_phase as schematics. Worst is the figure furthest towards
+its limit over the corners, ranges and mismatch samples that the row asks for, and the margin is
+its distance from the nearer limit. model_k_range_2v4 and the rows from phase_overlap to
+clkdiv_phase_margin are the project's own, and the last five rows are the drawn leaves' own rows
+in signoff/hulref_LEAF.toml, each with the other leaves as schematics.
 
 | row | worst | limit | margin | unit | where | status |
 |---|---|---|---|---|---|---|
-| vref_error_trimmed | 0.5842 | at most 1 | 0.416 | % | fast_hot range_sel=1 sample 10 | met |
+| vref_error_trimmed | 0.554 | at most 1 | 0.446 | % | slow_cold range_sel=1 sample 1 | met |
 | tc_box | 15.03 | at most 40 | 25 | ppm/C | tt range_sel=0 | met |
-| tc_box_mismatch (stretch) | 48.38 | at most 60 | 11.6 | ppm/C | tt range_sel=0 sample 16 | met |
-| offset_chopped_3sigma | -0.7864 | -1 to 1 | 0.214 | mV | tt range_sel=0, 3sigma of 16 samples | met |
-| offset_chopped_samples | -0.7243 | -1 to 1 | 0.276 | mV | tt range_sel=0 sample 10 | met |
-| offset_chopped_corners | -0.07433 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
-| offset_unchopped_3sigma (stretch) | -27.42 | -1 to 1 | -26.4 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
-| ripple | 0.02265 | at most 0.15 | 0.127 | % of VREF p-p | tt range_sel=1 sample 3 | met |
-| ripple_corners | 0.004585 | at most 0.15 | 0.145 | % of VREF p-p | fast_hot range_sel=0 | met |
-| psrr_1khz | 52.16 | at least 45 | 7.16 | dB | slow_cold range_sel=1 | met |
-| startup | 0.2363 | at most 1 | 0.764 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
+| tc_box_mismatch (stretch) | 38.31 | at most 60 | 21.7 | ppm/C | tt range_sel=0 sample 14 | met |
+| offset_chopped_3sigma | -0.6622 | -1 to 1 | 0.338 | mV | tt range_sel=0, 3sigma of 16 samples | met |
+| offset_chopped_samples | -0.3861 | -1 to 1 | 0.614 | mV | tt range_sel=0 sample 8 | met |
+| offset_chopped_corners | -0.1095 | -1 to 1 | 0.89 | mV | fast_hot range_sel=0 | met |
+| offset_unchopped_3sigma (stretch) | -27.13 | -1 to 1 | -26.1 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
+| ripple | 0.02255 | at most 0.15 | 0.127 | % of VREF p-p | tt range_sel=1 sample 15 | met |
+| ripple_corners | 0.003487 | at most 0.15 | 0.147 | % of VREF p-p | fast_hot range_sel=0 | met |
+| psrr_1khz | 52.19 | at least 45 | 7.19 | dB | slow_cold range_sel=1 | met |
+| startup | 0.2491 | at most 1 | 0.751 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
 | supply_current | 69.66 | at most 120 | 50.3 | uA | tt range_sel=0 | met |
-| noise (stretch, estimate from .noise) | 95.34 | at most 50 | -45.3 | uVrms | fast_hot range_sel=0 | missed, printed |
+| noise (stretch) | 93.6 | at most 50 | -43.6 | uVrms | fast_hot range_sel=0 | missed, printed |
 | trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 | trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
 | trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
-| model_vref_1v2 | 1.531 | at most 2 | 0.469 | mV | fast_hot | met |
-| model_vref_2v4 | 3.087 | at most 4 | 0.913 | mV | fast_hot | met |
-| function_typical | 0.03283 | -1 to 1 | 0.967 | % | tt range_sel=0 | met |
-| function | 0.2485 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
-| core_loop_pm | 80.86 | at least 45 | 35.9 | deg | tt | met |
-| core_loop_gm | 39.99 | at least 10 | 30 | dB | fast_hot | met |
-| buffer_loop_pm | 58.58 | at least 45 | 13.6 | deg | fast_hot range_sel=1 | met |
-| buffer_loop_gm | 19.2 | at least 10 | 9.2 | dB | fast_hot range_sel=1 | met |
+| model_vref_1v2 | 1.538 | at most 2 | 0.462 | mV | fast_hot | met |
+| model_vref_2v4 | 3.102 | at most 4 | 0.898 | mV | fast_hot | met |
+| function_typical | 0.02983 | -1 to 1 | 0.97 | % | tt range_sel=0 | met |
+| function | 0.2459 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
+| core_loop_pm | 80.66 | at least 45 | 35.7 | deg | tt | met |
+| core_loop_gm | 37.5 | at least 10 | 27.5 | dB | fast_hot | met |
+| buffer_loop_pm | 59.36 | at least 45 | 14.4 | deg | fast_hot range_sel=1 | met |
+| buffer_loop_gm | 18.87 | at least 10 | 8.87 | dB | fast_hot range_sel=1 | met |
 | model_k_range_2v4 | 1.9999 | 1.99 to 2.01 | 0.00988 | V/V | fast_hot | met |
-| phase_overlap | 0.043 | at most 3 | 2.96 | ns | fast_hot | met |
-| phase_margin | 14.77 | at least 5 | 9.77 | ns | slow_cold | met |
-| sink_drain_slow_cold | 0.6517 | 0.61 to 0.99 | 0.0417 | V | slow_cold range_sel=0 | met |
-| sink_drain_fast_hot | 1.103 | 0.93 to 1.33 | 0.173 | V | fast_hot range_sel=0 | met |
-| startup_release | 0.01477 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 11 | met |
-| pd_current | 0.00749 | at most 0.1 | 0.0925 | uA | fast_hot clock=2 range_sel=0 | met |
-| pd_vref | 0.01239 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
+| phase_overlap | 0.035 | at most 3 | 2.96 | ns | fast_hot | met |
+| phase_margin | 14.68 | at least 5 | 9.68 | ns | fast_hot | met |
+| sink_drain_slow_cold | 0.6523 | 0.61 to 0.99 | 0.0423 | V | slow_cold range_sel=0 | met |
+| sink_drain_fast_hot | 1.104 | 0.93 to 1.33 | 0.174 | V | fast_hot range_sel=0 | met |
+| startup_release | 0.0152 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 11 | met |
+| pd_current | 0.007539 | at most 0.1 | 0.0925 | uA | fast_hot clock=2 range_sel=0 | met |
+| pd_vref | 0.01148 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
 | pd_switch_leakage | 15.13 | at most 1000 | 985 | pA | fast_hot clock=0 range_sel=1 | met |
-| wake | 0.2503 | at most 1 | 0.75 | ms | slow_cold range_sel=1 restart=0 | met |
-| wake_restart | 0.2447 | at most 1 | 0.755 | ms | slow_cold range_sel=0 restart=1 | met |
-| clkdiv_phase_asymmetry | 0.00574 | at most 0.05 | 0.0443 | % | slow_cold | met |
-| clkdiv_phase_overlap | 0.043 | at most 3 | 2.96 | ns | fast_hot | met |
-| clkdiv_phase_margin | 14.7 | at least 5 | 9.7 | ns | slow_cold | met |
+| wake | 0.2714 | at most 1 | 0.729 | ms | slow_cold range_sel=1 restart=0 | met |
+| wake_restart | 0.2565 | at most 1 | 0.744 | ms | slow_cold range_sel=0 restart=1 | met |
+| clkdiv_phase_asymmetry | 0.0077 | at most 0.05 | 0.0423 | % | slow_cold | met |
+| clkdiv_phase_overlap | 0.035 | at most 3 | 2.96 | ns | fast_hot | met |
+| clkdiv_phase_margin | 14.6 | at least 5 | 9.6 | ns | fast_hot | met |
 | core_vtrim_code16 | 0.251 | -1 to 1 | 0.749 | % | fast_hot range_sel=0 | met |
+| ota_core_loop_pm | 80.75 | at least 45 | 35.8 | deg | tt | met |
+| buffer_drawn_loop_pm | 60.25 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
+| range_function_2v4 | 0.2412 | -2 to 2 | 1.76 | % | fast_hot range_sel=1 | met |
+| trim_drawn_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 
 At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
-core loop crosses at 5.4 to 7.8 kHz over the corners, and the buffer loop at 283 to 482 kHz.
-The residual offset at VREF is 0.79 mV at 3 sigma over 16 samples (mean -0.15 mV, sigma
-0.21 mV), beside an unchopped offset of 27.4 mV at 3 sigma. The devices added to hulref_phase
-moved every later block's mismatch draw, so these 16 samples are not the 16 of the previous
-revision, which gave 0.46 mV (mean -0.02 mV, sigma 0.145 mV). Samples 17 to 32 of the same
-draws give 0.55 mV (mean -0.04 mV, sigma 0.17 mV) and all 32 together 0.69 mV, with the same
-16 first samples to the last digit (`signoff sim signoff/hulref.toml chop --corner tt
---samples 32 --at range_sel=0 -j 8`, extracted core, other leaves schematic). The model's largest
-difference from the transistors is at 85 C, 3.0 V and code 31 at every corner
+core loop crosses at 5.2 to 7.4 kHz over the corners, and the buffer loop at 271 to 462 kHz.
+The residual offset at VREF is 0.66 mV at 3 sigma over 16 samples (mean -0.08 mV, sigma
+0.19 mV), beside an unchopped offset of 27.1 mV at 3 sigma. The extracted leaves number their
+devices differently from the schematics, which moves the mismatch draws, so these 16 samples are
+not those of the revision with only the core drawn (0.79 mV, mean -0.15 mV, sigma 0.21 mV).
+Without mismatch the chopped residual moved from -0.050 to -0.079 mV at tt when the amplifier was
+drawn (doc/failures.rst, "Chopped offset from the output chopper's gate buses"). The model's
+largest difference from the transistors is at 85 C, 3.0 V and code 31 at every corner
 (doc/failures.rst, "Supply sensitivity at 85 C and 3.0 V").
 
-With en low the supply current is at most 7.5 nA (fast_hot, every clock case), VREF is at most 12 uV
+With en low the supply current is at most 7.5 nA (fast_hot, every clock case), VREF is at most 11 uV
 50 us after en falls, and each power-down switch leaks at most 15 pA at 85 C while en is high.
-From en rising, VREF is within 0.1 % of its final average after 0.195 to 0.250 ms, and after
-0.174 to 0.245 ms from the last rise when en drops for 10 us during a start-up. In clkdiv mode
-the two chopper phases differ by at most 0.0057 % of the chopper period.
+From en rising, VREF is within 0.1 % of its final average after 0.205 to 0.271 ms, and after
+0.183 to 0.256 ms from the last rise when en drops for 10 us during a start-up. In clkdiv mode
+the two chopper phases differ by at most 0.0077 % of the chopper period.
 
 Four planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
 make their row fail, and in the CI run above each did:
@@ -199,7 +204,7 @@ make their row fail, and in the CI run above each did:
 | fault | row | with the fault | without |
 |---|---|---|---|
 | trim bits reversed | trim_step | 5.91 % of RPTAT | 0.198 |
-| 2.4 V range feedback one unit up the divider | function_typical | -2.35 % (2.4 V range) | +0.030 |
+| 2.4 V range feedback one unit up the divider, in the schematic and the drawn divider | function_typical | -2.35 % (2.4 V range) | +0.027 |
 | the same patch | model_k_range_2v4 | 1.9523 at every corner | 1.9999 |
 | start-up kick left enabled with en low | pd_current | 14.1 to 18.9 uA | 0.0075 |
 
@@ -207,48 +212,57 @@ The layout fault (one Q2 emitter on the dummies) must make LVS fail in signoff/h
 and it did.
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the
-specification's ranges (doc/crossings.rst, all rows met before the modes were added, not rerun
-since), and `make chopduty` runs the residual offset at both ends of the stated duty with clkdiv
-low and at 30 and 70 % of a 400 kHz clock with clkdiv high, over four mismatch samples (run on
-this revision: SIGNOFF PASS, worst -0.232 mV at 49.5 % and -0.189 mV in clkdiv mode, sample 4,
-extracted core; doc/datasheet.rst, Clock). `make characterise` runs the clock stop, the DC load,
-a 10 uA load step and a restart after a supply dip at the three corners
-(doc/characterisation.rst, SIGNOFF PASS on its own rows before the modes were added, not rerun
-since), `make model-sweep` runs the fitted model over every code, temperature and supply
-(doc/model_sweep.rst), and `make plots` makes the datasheet's curves.
+specification's ranges (doc/crossings.rst, all rows met before the modes were added), and `make
+chopduty` runs the residual offset at both ends of the stated duty with clkdiv low and at 30
+and 70 % of a 400 kHz clock with clkdiv high, over four mismatch samples (SIGNOFF PASS with
+only the core drawn, worst -0.232 mV at 49.5 % and -0.189 mV in clkdiv mode, sample 4;
+doc/datasheet.rst, Clock). `make characterise` runs the clock stop, the DC load, a 10 uA load
+step and a restart after a supply dip at the three corners (doc/characterisation.rst, SIGNOFF
+PASS on its own rows before the modes were added), `make model-sweep` runs the fitted model over
+every code, temperature and supply (doc/model_sweep.rst), and `make plots` makes the datasheet's
+curves. The sweeps now simulate the five drawn leaves extracted, as CI does, except `make
+plots`, whose noise split groups the amplifier's sources by their schematic names and which keeps
+only the core drawn. None of these targets was rerun after the four leaves were drawn.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the first of two .ci/run passes on
-clean clones of the committed circuit, with one single-threaded ngspice run a core and eight at
-a time, taken from the run folders' file times. The passes took 23.5 and 23.9 minutes of wall
-time on 8 cores and 175 and 179 CPU-minutes of simulation (chop 54.2 and 57.5, wake 9.8 and
-10.7), against 270 to 292 in the previous revision's three passes, and gave the same figures. The
-cuts are KLU in the trim, chop, start-up, wake and power-down decks, the trim bench's operating
-points taken without the direct Newton try that never converged, the chop transient at
-reltol 1e-4 after its static phases at 1e-5 and stopped at 175 us, and the start-up bench
-stopped 0.5 ms after its ramp with an unsettled start failing its run (doc/failures.rst). On a
-2-core machine the same simulation needs about 88 minutes, and .ci/run about 90.
+The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone of
+the committed circuit, with one single-threaded ngspice run a core and eight at a time, taken
+from the run folders' file times. DRC, LVS and extraction of the five drawn leaves took 41 s in
+all and are left out. The pass took 29.7 minutes of wall time on 8 cores and 210.6 CPU-minutes of
+simulation, against the 200 that this revision allows (signoff/pending, ci_cpu). The pass before
+it, on the same circuit without KLU in the func, codes, iq and phase decks, took 28.9 minutes and
+201.2 CPU-minutes, and KLU took 14 to 26 % off each run of those decks when they were timed side
+by side. Between the two passes the untouched chop and trim benches took 16 % and 8 % longer, so
+the file-time measure moves by about a tenth from one pass to the next on this machine. Drawing
+the leaves added about 6 CPU-minutes to chop, 7 to the start-up and 2 to trim in the earlier
+pass against the revision with only the core drawn (54.2, 27.5 and 63.2), and the wake bench
+now runs 450 us after en rises (doc/failures.rst, "Wake-up span with the drawn amplifier"). On
+a 2-core machine the same simulation needs about 105 minutes, and .ci/run about 108.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| trim | 145 | 63.2 |
-| chop | 38 | 54.2 |
-| startup | 12 | 27.5 |
-| wake | 9 | 9.8 |
-| func | 6 | 6.0 |
-| pd | 15 | 1.8 |
-| phase | 3 | 1.8 |
-| codes | 3 | 1.6 |
+| trim | 145 | 70.0 |
+| chop | 38 | 69.9 |
+| startup | 12 | 32.3 |
+| wake | 9 | 13.0 |
+| func | 6 | 5.9 |
+| pd | 15 | 2.5 |
+| phase | 3 | 1.9 |
+| codes | 3 | 1.3 |
 | model | 3 | 1.2 |
 | iq, opbias | 4 | 0.9 |
-| psrr, noise, coreloop, bufloop | 18 | 1.2 |
-| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.5 |
-| planted fault range tap one off (func at tt, both ranges) | 2 | 1.7 |
-| planted fault range tap one off (model at 3 corners) | 3 | 1.1 |
-| planted fault start-up kick in power-down (pd at 3 corners, 4 clock cases) | 12 | 1.5 |
-| hulref_core: core bench, DRC, LVS, extraction, layout fault | 3 | 0.2 |
-| total | 279 | 175 |
+| psrr, noise, coreloop, bufloop | 18 | 1.3 |
+| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.3 |
+| planted fault range tap one off, schematic and layout (func at tt, both ranges) | 2 | 1.7 |
+| planted fault range tap one off, schematic and layout (model at 3 corners) | 3 | 1.3 |
+| planted fault start-up kick in power-down (pd at 3 corners, 4 clock cases) | 12 | 1.7 |
+| hulref_core: core bench, layout fault | 3 | 0.2 |
+| hulref_ota: coreloop | 3 | 0.2 |
+| hulref_buffer: bufloop | 6 | 0.3 |
+| hulref_range: func | 3 | 2.4 |
+| hulref_trim: codes | 3 | 1.2 |
+| total | 294 | 210.6 |
 
 ## Build and check
 
@@ -279,13 +293,13 @@ runs `make test` and prints signoff/pending.
 
 | item | status |
 |---|---|
-| all eight leaves and the top level as transistors | work at every corner and at four crossings |
-| hulref_core layout, extraction, its analog configuration | drawn, DRC and LVS clean, extracted into every row |
+| all eight leaves and the top level as transistors | work at every corner in CI, and at four crossings before the modes were added and the leaves drawn |
+| hulref_core, hulref_ota, hulref_buffer, hulref_range and hulref_trim | drawn, DRC and LVS clean, each with its own row met at the three corners, extracted into every row |
 | every binding row | met in CI, figures above |
 | power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
-| planted faults: trim bits reversed (trim_step), range tap one off (function_typical and model_k_range_2v4), start-up kick in power-down (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 175 and 179 CPU-minutes and 23.5 and 23.9 minutes of wall time on 8 cores in two passes; the 150-minute aim is missed |
+| planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
+| sign-off CPU time | 210.6 CPU-minutes and 29.7 minutes of wall time on 8 cores in the last pass (201.2 and 28.9 in the pass before it); the 200-minute limit of this revision and the 150-minute aim are missed, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
-| other blocks drawn | not yet |
+| hulref_bias, hulref_startup and hulref_phase drawn, the macro assembled with its LEF | not yet, listed in signoff/pending |
