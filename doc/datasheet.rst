@@ -859,8 +859,10 @@ clkdiv, and its outputs are vref and vref_static, the mean of the two static pha
 high, without residual and ripple. With en low vref is 0 V, and after en rises it returns to
 its value once the wake-up time has passed (0.212 ms, the wake bench at tt). With clkdiv high
 the ripple follows a toggle of clk's rising edges, cleared while en is low. The defaults are
-the tt fit. The residual (-0.15 mV at VREF) is the mean of 16 mismatch samples at tt in CI,
-and the ripple (0.0046 % peak to peak) is the worst corner without mismatch in the same run. The
+the tt fit. The residual (-0.15 mV at VREF) is the mean of 16 mismatch samples at tt in the CI
+run with only the core drawn, and the ripple (0.0046 % peak to peak) is the worst corner without
+mismatch in the same run. This revision's CI, with five leaves drawn, gives -0.08 mV and
+0.0035 %, and the defaults were not refitted. The
 model's testbench checks the divided clock at 30 % duty, the
 power-down, the cleared divider and the wake-up delay after the comparison points, and stops
 the model bench with an error if any of them is wrong.
