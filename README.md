@@ -228,8 +228,8 @@ only the core drawn. None of these targets was rerun after the four leaves were 
 
 The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone of
 the committed circuit, with one single-threaded ngspice run a core and eight at a time, taken
-from the run folders' file times. DRC, LVS and extraction of the five drawn leaves took 41 s in
-all and are left out. The pass took 29.7 minutes of wall time on 8 cores and 210.6 CPU-minutes of
+from the run folders' file times. DRC, LVS and extraction of the five drawn leaves and the
+layout fault's LVS took 41 s in all and are left out. The pass took 29.7 minutes of wall time on 8 cores and 210.6 CPU-minutes of
 simulation, against the 200 that this revision allows (signoff/pending, ci_cpu). The pass before
 it, on the same circuit without KLU in the func, codes, iq and phase decks, took 28.9 minutes and
 201.2 CPU-minutes, and KLU took 14 to 26 % off each run of those decks when they were timed side
