@@ -22,7 +22,7 @@ pytest:
 signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# every drawn leaf, written to build/layout
+# every drawn leaf, then the macro and its LEF, written to build/layout
 layout:
 	@mkdir -p build/layout
 	@for leaf in $(LEAVES); do \
@@ -30,6 +30,9 @@ layout:
 		$(MAGIC) layout/$$leaf.tcl </dev/null >build/layout/$$leaf.log 2>&1; \
 		test -s build/layout/$$leaf.gds || { tail -n 20 build/layout/$$leaf.log; exit 1; }; \
 	done
+	@echo "layout hulref"; rm -f build/layout/hulref.gds build/layout/hulref.lef
+	@$(MAGIC) layout/hulref.tcl </dev/null >build/layout/hulref.log 2>&1; \
+		test -s build/layout/hulref.gds -a -s build/layout/hulref.lef || { tail -n 20 build/layout/hulref.log; exit 1; }
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_core.gds doc/hulref_core_layout.png

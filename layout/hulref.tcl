@@ -1,0 +1,432 @@
+# hulref macro: the leaves' GDS placed and wired on metal 2 and metal 3
+
+drc off
+snap internal
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# Leaves come in as GDS, read-only, so that every leaf is written back byte for byte. The
+# generators name a device cell by a hash of its parameters, so a cell that two leaves share
+# is the same device and the first copy read is kept.
+gds readonly true
+gds noduplicates true
+
+set leaves {hulref_ota hulref_core hulref_trim hulref_range hulref_buffer hulref_bias hulref_startup hulref_phase}
+set drawn {}
+foreach leaf $leaves {
+    if {[file exists build/layout/$leaf.gds]} {
+        gds read build/layout/$leaf.gds
+        lappend drawn $leaf
+    }
+}
+foreach leaf {hulref_ota hulref_core hulref_trim hulref_range hulref_buffer} {
+    if {[lsearch $drawn $leaf] < 0} { error "build/layout/$leaf.gds is missing" }
+}
+
+# Reading a kit cell drawn on a finer grid can rescale Magic's units, so draw.tcl's um follows
+# whatever the grid now is.
+set unit [cif scale out]
+proc um {x} { global unit; return [expr {int(round($x / $unit))}] }
+
+# each leaf's own extent and port labels, in um
+foreach leaf $drawn {
+    load $leaf
+    select top cell
+    set extent($leaf) [lmap v [box values] {expr {$v * $unit}}]
+    set netlist [open cells/$leaf.spice]
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} [read $netlist] line ports
+    close $netlist
+    foreach name $ports {
+        select clear
+        box values -1 -1 -1 -1
+        findlabel $name
+        if {[box values] eq {-1 -1 -1 -1}} { error "$leaf has no label $name" }
+        set label($leaf,$name) [lmap v [lrange [box values] 0 1] {expr {$v * $unit}}]
+    }
+}
+
+# Boxes held for the leaves not drawn yet (width and height in um)
+set estimate(hulref_bias) {150.0 150.0}
+set estimate(hulref_startup) {30.0 30.0}
+set estimate(hulref_phase) {120.0 60.0}
+
+proc leaf_size {leaf} {
+    global extent estimate
+    if {[info exists extent($leaf)]} {
+        lassign $extent($leaf) x1 y1 x2 y2
+        return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    return $estimate($leaf)
+}
+
+load hulref
+box values 0 0 0 0
+select clear
+
+# Places a leaf with its lower-left corner at (x, y); flip turns it upside down.
+proc put {leaf name x y {flip 0}} {
+    global drawn frame
+    lassign [leaf_size $leaf] w h
+    set frame($leaf) [list $x $y [expr {$x + $w}] [expr {$y + $h}] $flip]
+    if {[lsearch $drawn $leaf] < 0} return
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $leaf
+    identify $name
+    if {$flip} { upsidedown }
+    select clear
+}
+
+# a point of a leaf's own layout, in the macro
+proc at {leaf x y} {
+    global extent frame
+    lassign $extent($leaf) x1 y1 x2 y2
+    lassign $frame($leaf) px py qx qy flip
+    set mx [expr {$px + $x - $x1}]
+    set my [expr {$flip ? $qy - ($y - $y1) : $py + $y - $y1}]
+    return [list $mx $my]
+}
+proc side_of {leaf side} {
+    global frame
+    return [lindex $frame($leaf) [lsearch {left bottom right top} $side]]
+}
+
+# a leaf's port label, in the macro
+proc pin_at {leaf name} {
+    global label
+    return [at $leaf {*}$label($leaf,$name)]
+}
+
+# Wires through a list of corners, x1 y1 x2 y2 ...; the ends run on by half the width.
+proc run {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+proc m2 {args} { run met2 0.4 $args }
+proc m3 {args} { run met3 0.4 $args }
+
+# via2 cuts over the overlap of two straps
+proc via2_field {x1 y1 x2 y2} {
+    for {set x [expr {$x1 + 0.4}]} {$x <= $x2 - 0.4} {set x [expr {$x + 0.8}]} {
+        for {set y [expr {$y1 + 0.4}]} {$y <= $y2 - 0.4} {set y [expr {$y + 0.8}]} {
+            via2 $x $y
+        }
+    }
+}
+
+proc edge_pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# Floorplan
+#
+#   +--------------+   +-------------+   startup above the bias
+#   | hulref_ota   | | | hulref_bias |
+#   +--------------+ | +-------------+
+#   === vdd, vss straps; sw, swb, tail, top ===
+#      +---------+   | +-----------+
+#      | core    |   | | phase     |
+#   +--+---------+-+ | +-----------+
+#   | hulref_trim  | | +-----------+
+#   +--------------+ | | buffer    |
+#   | hulref_range | | |           |
+#   +--------------+ | +-----------+
+#   trim pins, vref    vertical straps and the buffer's inputs
+#
+# The core is turned upside down so that its input pair and switches face the amplifier, and
+# the phase generator sits beside the core's switches, away from its input pair.
+
+set margin 8.0
+set gap 12.0
+set pin_band 12.0
+set strap_band 24.0
+set column_gap 14.5
+
+put hulref_range xrange $margin $pin_band
+put hulref_trim xtrim $margin [expr {[side_of hulref_range top] + $gap}]
+
+# The core's d1 and d2 vias sit under the amplifier's d1 and d2 spines.
+lassign $label(hulref_ota,d1) ota_d1_x
+lassign $label(hulref_core,d1) core_d1_x core_d1_y
+lassign $label(hulref_core,d2) - core_d2_y
+set core_d1_via [expr {$core_d1_x - 3.0}]
+set core_d2_via [expr {$core_d1_x - 2.0}]
+set ota_x $margin
+set core_x [expr {$ota_x + $ota_d1_x - [lindex $extent(hulref_ota) 0] - ($core_d1_via - [lindex $extent(hulref_core) 0])}]
+put hulref_core xcore $core_x [expr {[side_of hulref_trim top] + $gap}] 1
+
+set vx [side_of hulref_trim right]
+set rx [expr {$vx + $column_gap}]
+put hulref_buffer xbuf $rx $pin_band
+put hulref_phase xphase $rx [expr {[side_of hulref_buffer top] + 10.0}]
+
+set channel [expr {max([side_of hulref_core top], [side_of hulref_phase top])}]
+set ob [expr {$channel + $strap_band}]
+put hulref_ota xota $ota_x $ob
+put hulref_bias xbias $rx $ob
+lassign [leaf_size hulref_bias] bias_w
+lassign [leaf_size hulref_startup] startup_w
+put hulref_startup xstart [expr {$rx + $bias_w - $startup_w}] [expr {[side_of hulref_bias top] + $gap}]
+
+set xr [expr {$rx + $bias_w}]
+set macro_right [expr {$xr + 8.0}]
+set macro_top [expr {max([side_of hulref_ota top], [side_of hulref_startup top]) + $margin}]
+
+# tracks
+set swb_y [expr {$ob - 2.0}]
+set sw_y [expr {$ob - 3.0}]
+set vdd_h [list [expr {$ob - 7.5}] [expr {$ob - 4.5}]]
+set vss_h [list [expr {$ob - 12.0}] [expr {$ob - 9.0}]]
+set tail_y [expr {$ob - 14.0}]
+set top_y [expr {$ob - 16.0}]
+set vss_v [list [expr {$vx + 1.5}] [expr {$vx + 3.5}]]
+set vdd_v [list [expr {$vx + 4.5}] [expr {$vx + 6.5}]]
+set vbp_x [expr {$vx + 8.5}]
+set range_sel_x [expr {$vx + 9.5}]
+set fb_x [expr {$vx + 10.5}]
+set vtrim_x [expr {$vx + 11.5}]
+set vref_y 6.0
+set hi_y [expr {[side_of hulref_core bottom] - 4.0}]
+set lo_y [expr {[side_of hulref_core bottom] - 6.0}]
+
+# Supply straps: met2 across the whole width, met3 up the whole height between the columns
+rect met2 0 {*}[lindex $vdd_h 0] $macro_right {*}[lindex $vdd_h 1]
+rect met2 0 {*}[lindex $vss_h 0] $macro_right {*}[lindex $vss_h 1]
+set strap_low [expr {$pin_band + 2.0}]
+rect met3 [lindex $vss_v 0] $strap_low [lindex $vss_v 1] $macro_top
+rect met3 [lindex $vdd_v 0] $strap_low [lindex $vdd_v 1] $macro_top
+via2_field [lindex $vss_v 0] [lindex $vss_h 0] [lindex $vss_v 1] [lindex $vss_h 1]
+via2_field [lindex $vdd_v 0] [lindex $vdd_h 0] [lindex $vdd_v 1] [lindex $vdd_h 1]
+set vss_strap [expr {([lindex $vss_v 0] + [lindex $vss_v 1]) / 2.0}]
+set vdd_strap [expr {([lindex $vdd_v 0] + [lindex $vdd_v 1]) / 2.0}]
+
+# A met2 supply tap from x, y across to a vertical strap, with two cuts on it.
+proc tap {x y strap} {
+    m2 $x $y [expr {$strap + 0.8}] $y
+    via2 [expr {$strap - 0.5}] $y
+    via2 [expr {$strap + 0.5}] $y
+}
+
+# amplifier spines
+lassign [pin_at hulref_ota vdd] x y
+m3 $x $y $x [expr {[lindex $vdd_h 0] + 0.5}]
+via2 $x [expr {[lindex $vdd_h 0] + 1.0}]
+via2 $x [expr {[lindex $vdd_h 1] - 1.0}]
+lassign [pin_at hulref_ota vss] x y
+m3 $x $y $x [expr {[lindex $vss_h 0] + 0.5}]
+via2 $x [expr {[lindex $vss_h 0] + 1.0}]
+via2 $x [expr {[lindex $vss_h 1] - 1.0}]
+
+# leaves to the straps
+lassign [at hulref_core 160.3 [lindex $label(hulref_core,vss) 1]] x y
+tap $x $y $vss_strap
+lassign [at hulref_trim 217.4 [lindex $label(hulref_trim,vdd) 1]] x y
+tap $x $y $vdd_strap
+lassign [at hulref_trim 208.0 [lindex $label(hulref_trim,vss) 1]] x y
+tap $x $y $vss_strap
+lassign [at hulref_range 215.5 [lindex $label(hulref_range,vdd) 1]] x y
+via1 $x $y
+tap $x $y $vdd_strap
+lassign [at hulref_range 215.5 [lindex $label(hulref_range,vss) 1]] x y
+via1 $x $y
+tap $x $y $vss_strap
+lassign [at hulref_buffer 0.5 [lindex $label(hulref_buffer,vdd) 1]] x y
+via1 $x $y
+tap $x $y $vdd_strap
+lassign [at hulref_buffer 0.5 [lindex $label(hulref_buffer,vss) 1]] x y
+via1 $x $y
+tap $x $y $vss_strap
+
+# d1, d2: amplifier spines straight down onto the core's pair tracks
+foreach net {d1 d2} via [list $core_d1_via $core_d2_via] track [list $core_d1_y $core_d2_y] {
+    lassign [pin_at hulref_ota $net] x y
+    lassign [at hulref_core $via $track] cx cy
+    if {abs($cx - $x) > 0.001} { error "$net: core via at $cx, spine at $x" }
+    m3 $x $y $x $cy
+    via2 $x $cy
+}
+
+# tail: down from the amplifier's tail bus, along the strap band, down onto the pair's tail track
+lassign [at hulref_ota 145.0 [lindex $label(hulref_ota,tail) 1]] ax ay
+lassign [at hulref_core 71.3 [lindex $label(hulref_core,tail) 1]] cx cy
+via2 $ax $ay
+m3 $ax $ay $ax $tail_y
+via2 $ax $tail_y
+m2 $ax $tail_y $cx $tail_y
+via2 $cx $tail_y
+m3 $cx $tail_y $cx $cy
+via2 $cx $cy
+
+# sw, swb: spines down to their tracks, east to the phase generator's box
+foreach net {sw swb} y [list $sw_y $swb_y] {
+    lassign [pin_at hulref_ota $net] x spine_y
+    m3 $x $spine_y $x $y
+    via2 $x $y
+    m2 $x $y [expr {$rx + 10.0}] $y
+}
+
+# ph1, ph2: from the core's switch gate tracks east to the phase generator's box
+foreach net {ph1 ph2} via {101.6 109.6} jog {1.2 -1.2} reach {3.0 4.5} {
+    lassign [at hulref_core $via [lindex $label(hulref_core,$net) 1]] x y
+    set turn [expr {[side_of hulref_core right] + $reach}]
+    via2 $x $y
+    m3 $x $y $x [expr {$y + $jog}] $turn [expr {$y + $jog}]
+    via2 $turn [expr {$y + $jog}]
+    m2 $turn [expr {$y + $jog}] $rx [expr {$y + $jog}]
+}
+
+# top: from the core's top track up through the core to the strap band, east under the bias box
+lassign [at hulref_core 91.2 [lindex $label(hulref_core,top) 1]] x y
+via2 $x $y
+m3 $x $y $x $top_y
+via2 $x $top_y
+m2 $x $top_y [expr {$rx + 10.0}] $top_y
+
+# trim_hi, trim_lo: core tracks down to the channel, over to the ends of the trim's row
+lassign [at hulref_core 93.7 [lindex $label(hulref_core,trim_hi) 1]] cx cy
+lassign [at hulref_trim 200.5 3.36] tx ty
+via2 $cx $cy
+m3 $cx $cy $cx $hi_y
+via2 $cx $hi_y
+m2 $cx $hi_y $tx $hi_y
+via2 $tx $hi_y
+m3 $tx $hi_y $tx $ty
+stack $tx $ty
+lassign [at hulref_core 74.5 [lindex $label(hulref_core,trim_lo) 1]] cx cy
+lassign [at hulref_trim 6.0 -3.4] tx ty
+via2 $cx $cy
+m3 $cx $cy $cx $lo_y
+via2 $cx $lo_y
+m2 $cx $lo_y $tx $lo_y
+via2 $tx $lo_y
+m3 $tx $lo_y $tx $ty
+stack $tx $ty
+
+# vtrim: east over the trim, across the straps, up to the buffer's inp
+lassign [at hulref_trim 156.4 [lindex $label(hulref_trim,vtrim) 1]] x y
+lassign [pin_at hulref_buffer inp] - inp_y
+via2 $x $y
+m3 $x $y [expr {$vx + 0.5}] $y
+via2 [expr {$vx + 0.5}] $y
+m2 [expr {$vx + 0.5}] $y $vtrim_x $y
+via2 $vtrim_x $y
+m3 $vtrim_x $y $vtrim_x $inp_y [expr {$rx + 1.0}] $inp_y
+
+# fb: up out of the range's select, across the straps, up to the buffer's inn
+lassign [at hulref_range 208.0 3.0] x y
+lassign [pin_at hulref_buffer inn] - inn_y
+set fb_y [expr {[side_of hulref_range top] + 4.0}]
+m3 $x $y $x $fb_y
+via2 $x $fb_y
+m2 $x $fb_y $fb_x $fb_y
+via2 $fb_x $fb_y
+m3 $fb_x $fb_y $fb_x $inn_y
+via2 $fb_x $inn_y
+m2 $fb_x $inn_y [expr {$rx + 1.0}] $inn_y
+
+# vbp: the amplifier's bias line east to the bias box, and down the column to the buffer
+lassign [at hulref_ota 146.0 [lindex $label(hulref_ota,vbp) 1]] x y
+lassign [pin_at hulref_buffer vbp] - buffer_vbp_y
+m2 $x $y $rx $y
+via2 $vbp_x $y
+m3 $vbp_x $y $vbp_x $buffer_vbp_y
+via2 $vbp_x $buffer_vbp_y
+m2 $vbp_x $buffer_vbp_y [expr {$rx + 1.0}] $buffer_vbp_y
+
+# vbpc, vbn, vbnc: the amplifier's bias lines east to the bias box
+foreach net {vbpc vbn vbnc} from {131.9 159.9 140.2} {
+    lassign [at hulref_ota $from [lindex $label(hulref_ota,$net) 1]] x y
+    m2 $x $y $rx $y
+}
+
+# gate: off the filter's end, east to the bias box
+lassign [pin_at hulref_ota gate] x y
+set turn [expr {[side_of hulref_ota right] + 2.0}]
+m3 $x $y $turn $y
+via2 $turn $y
+m2 $turn $y $rx $y
+
+# range_sel and en: the buffer's lines out to the right edge; range_sel around to the range
+lassign [at hulref_buffer 107.8 [lindex $label(hulref_buffer,range_sel) 1]] x range_sel_y
+m2 $x $range_sel_y $macro_right $range_sel_y
+lassign [at hulref_buffer 107.8 [lindex $label(hulref_buffer,en) 1]] x en_y
+m2 $x $en_y $macro_right $en_y
+set around_x [expr {$xr + 2.0}]
+set around_y [expr {[side_of hulref_buffer top] + 5.0}]
+lassign [at hulref_range 216.3 [lindex $label(hulref_range,range_sel) 1]] rs_x rs_y
+via2 $around_x $range_sel_y
+m3 $around_x $range_sel_y $around_x $around_y
+via2 $around_x $around_y
+m2 $around_x $around_y $range_sel_x $around_y
+via2 $range_sel_x $around_y
+m3 $range_sel_x $around_y $range_sel_x $rs_y
+via2 $range_sel_x $rs_y
+m2 $range_sel_x $rs_y $rs_x $rs_y
+
+# en up the right margin to the phase, bias and startup boxes
+set en_x [expr {$xr + 4.0}]
+via2 $en_x $en_y
+m3 $en_x $en_y $en_x [expr {([side_of hulref_startup bottom] + [side_of hulref_startup top]) / 2.0}]
+
+# clk, clkdiv in from the right edge to the phase box
+set phase_mid [expr {([side_of hulref_phase bottom] + [side_of hulref_phase top]) / 2.0}]
+set clk_y [expr {$phase_mid + 2.0}]
+set clkdiv_y [expr {$phase_mid - 2.0}]
+m2 [side_of hulref_phase right] $clk_y $macro_right $clk_y
+m2 [side_of hulref_phase right] $clkdiv_y $macro_right $clkdiv_y
+
+# vref: the buffer's output plates straight down to the pin, the range's top end along the pin band
+lassign [at hulref_buffer 5.0 -59.5] vref_x -
+rect met3 [expr {$vref_x - 1.0}] 0 [expr {$vref_x + 1.0}] [expr {[side_of hulref_buffer bottom] + 1.5}]
+lassign [at hulref_range 200.0 [lindex $label(hulref_range,out) 1]] x y
+via2 $x $y
+run met3 1.0 [list $x $y $x $vref_y $vref_x $vref_y]
+
+# trim bits: down over the trim and the range to the bottom edge
+set bit_pins {}
+foreach bit {0 1 2 3 4} from {148.0 151.0 154.0 157.0 160.0} {
+    lassign [at hulref_trim $from [lindex $label(hulref_trim,trim$bit) 1]] x y
+    via2 $x $y
+    m3 $x $y $x 0
+    lappend bit_pins $x
+}
+
+# Pins, in the schematic's order
+edge_pin vdd met2 0 {*}[lindex $vdd_h 0] 2.0 {*}[lindex $vdd_h 1]
+edge_pin vss met2 0 {*}[lindex $vss_h 0] 2.0 {*}[lindex $vss_h 1]
+edge_pin clk met2 [expr {$macro_right - 1.0}] [expr {$clk_y - 0.2}] $macro_right [expr {$clk_y + 0.2}]
+edge_pin en met2 [expr {$macro_right - 1.0}] [expr {$en_y - 0.2}] $macro_right [expr {$en_y + 0.2}]
+edge_pin clkdiv met2 [expr {$macro_right - 1.0}] [expr {$clkdiv_y - 0.2}] $macro_right [expr {$clkdiv_y + 0.2}]
+foreach bit {0 1 2 3 4} x $bit_pins {
+    edge_pin trim$bit met3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+}
+edge_pin range_sel met2 [expr {$macro_right - 1.0}] [expr {$range_sel_y - 0.2}] $macro_right [expr {$range_sel_y + 0.2}]
+edge_pin vref met3 [expr {$vref_x - 1.0}] 0 [expr {$vref_x + 1.0}] 1.0
+
+set index 0
+foreach name {vdd vss clk en clkdiv trim0 trim1 trim2 trim3 trim4 range_sel vref} {
+    select clear
+    findlabel $name
+    port make [incr index]
+    switch $name {
+        vdd { port use power; port class inout }
+        vss { port use ground; port class inout }
+        vref { port use signal; port class output }
+        default { port use signal; port class input }
+    }
+}
+
+# outline of the macro, for the LEF's size
+select clear
+box values 0 0 [um $macro_right] [um $macro_top]
+property FIXED_BBOX "0 0 [um $macro_right] [um $macro_top]"
+puts [format "macro %.2f x %.2f um" $macro_right $macro_top]
+
+write_gds hulref
+lef write build/layout/hulref.lef -pinonly
+quit -noprompt
