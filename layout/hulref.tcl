@@ -25,7 +25,7 @@ foreach leaf {hulref_ota hulref_core hulref_trim hulref_range hulref_buffer} {
 
 # Reading a kit cell drawn on a finer grid can rescale Magic's units, so draw.tcl's um follows
 # whatever the grid now is.
-set unit [cif scale out]
+set unit [expr {1.0 / round(1.0 / [cif scale out])}]
 proc um {x} { global unit; return [expr {int(round($x / $unit))}] }
 
 # each leaf's own extent and port labels, in um
@@ -262,12 +262,12 @@ via2 $cx $tail_y
 m3 $cx $tail_y $cx $cy
 via2 $cx $cy
 
-# sw, swb: spines down to their tracks, east to the phase generator's box
-foreach net {sw swb} y [list $sw_y $swb_y] {
+# sw, swb: spines down to their tracks, east over the phase generator's box
+foreach net {sw swb} y [list $sw_y $swb_y] reach {8.0 10.0} {
     lassign [pin_at hulref_ota $net] x spine_y
     m3 $x $spine_y $x $y
     via2 $x $y
-    m2 $x $y [expr {$rx + 10.0}] $y
+    m2 $x $y [expr {$rx + $reach}] $y
 }
 
 # ph1, ph2: from the core's switch gate tracks east to the phase generator's box
@@ -285,7 +285,7 @@ lassign [at hulref_core 91.2 [lindex $label(hulref_core,top) 1]] x y
 via2 $x $y
 m3 $x $y $x $top_y
 via2 $x $top_y
-m2 $x $top_y [expr {$rx + 10.0}] $top_y
+m2 $x $top_y [expr {$rx + 20.0}] $top_y
 
 # trim_hi, trim_lo: core tracks down to the channel, over to the ends of the trim's row
 lassign [at hulref_core 93.7 [lindex $label(hulref_core,trim_hi) 1]] cx cy
