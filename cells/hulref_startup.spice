@@ -28,9 +28,4 @@ XMok kick enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XMkg gate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; long so the pull-down stays near 10 uA
 XMkb vbn kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate
-Cw_kick kick vss 5f
-Cw_kickb kickb vss 5f
-Cw_enb enb vss 5f
-
 .ends hulref_startup
