@@ -79,14 +79,4 @@ XMopc vbpc en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XMon vbn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off-leakage 15 pA at fast_hot, pd bench
 XMonc vbnc enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate
-Cw_gate gate vss 20f
-Cw_top top vss 20f
-Cw_vbn vbn vss 10f
-Cw_vbnc vbnc vss 10f
-Cw_vbp vbp vss 10f
-Cw_vbpc vbpc vss 10f
-Cw_vbm vbm vss 10f
-Cw_enb enb vss 5f
-
 .ends hulref_bias
