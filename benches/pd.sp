@@ -38,20 +38,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vref i(vdd) xdut.gate xdut.vbn xdut.vbp
-save @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-save @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-* The buffer's vref switch is looked up by its terminals, since an extracted cell numbers its devices anew.
+* The power-down switches are looked up by their terminals, since an extracted cell numbers its devices anew.
 * ngspice lowers the case of a control line, so the project's path comes in through setcs.
 setcs project = '$ROOT'
+set gate_switch_id = `python3 $project/hulref/probe.py cells.spice hulref_bias xdut.xbias --drain gate --gate en --source vdd --quantity id`
+set gate_switch_ibd = `python3 $project/hulref/probe.py cells.spice hulref_bias xdut.xbias --drain gate --gate en --source vdd --quantity ibd`
+set vbn_switch_id = `python3 $project/hulref/probe.py cells.spice hulref_bias xdut.xbias --drain vbn --gate enb --source vss --quantity id`
+set vbn_switch_ibd = `python3 $project/hulref/probe.py cells.spice hulref_bias xdut.xbias --drain vbn --gate enb --source vss --quantity ibd`
 set vref_switch_id = `python3 $project/hulref/probe.py cells.spice hulref_buffer xdut.xbuf --drain out --gate enb --source vss --quantity id`
 set vref_switch_ibd = `python3 $project/hulref/probe.py cells.spice hulref_buffer xdut.xbuf --drain out --gate enb --source vss --quantity ibd`
-save $vref_switch_id $vref_switch_ibd
+save $gate_switch_id $gate_switch_ibd $vbn_switch_id $vbn_switch_ibd $vref_switch_id $vref_switch_ibd
 tran 10n $&stop 0 50n
 wrdata pd.txt v(vref) i(vdd) v(xdut.gate) v(xdut.vbn) v(xdut.vbp)
 
 * off-state leakage of the switches into the pass gate, vbn and vref while en is high
-let leak_gate = abs(@m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xbias.xmog.msky130_fd_pr__pfet_g5v0d10v5[ibd])
-let leak_vbn = abs(@m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xbias.xmon.msky130_fd_pr__nfet_g5v0d10v5[ibd])
+let leak_gate = abs({$gate_switch_id} - {$gate_switch_ibd})
+let leak_vbn = abs({$vbn_switch_id} - {$vbn_switch_ibd})
 let leak_vref = abs({$vref_switch_id} - {$vref_switch_ibd})
 meas tran leak_gate_max max leak_gate from=0 to=$&en_fall
 meas tran leak_vbn_max max leak_vbn from=0 to=$&en_fall

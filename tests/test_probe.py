@@ -11,13 +11,23 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "probe_cells.spice"
 
 
-def name_of(*terminals, cell="hulref_buffer", quantity="id"):
-    return probe.vector(CELLS.read_text(), cell, "xdut.xbuf", *terminals, quantity)
+def name_of(*terminals, cell="hulref_buffer", instance="xdut.xbuf", quantity="id"):
+    return probe.vector(CELLS.read_text(), cell, instance, *terminals, quantity)
 
 
 def test_extracted_switch_by_its_terminals():
     assert name_of("out", "enb", "vss") == "@m.xdut.xbuf.x49.msky130_fd_pr__nfet_g5v0d10v5[id]"
     assert name_of("OUT", "enb", "vss", quantity="ibd").endswith(".x49.msky130_fd_pr__nfet_g5v0d10v5[ibd]")
+
+
+def test_extracted_bias_switches_by_their_terminals():
+    assert name_of("gate", "en", "vdd", cell="hulref_bias", instance="xdut.xbias") == "@m.xdut.xbias.x42.msky130_fd_pr__pfet_g5v0d10v5[id]"
+    assert name_of("vbn", "enb", "vss", cell="hulref_bias", instance="xdut.xbias", quantity="ibd") == "@m.xdut.xbias.x55.msky130_fd_pr__nfet_g5v0d10v5[ibd]"
+
+
+def test_a_diode_is_not_its_switch():
+    with pytest.raises(ProbeError, match="no transistors"):
+        name_of("vbn", "vbn", "vss", cell="hulref_bias", instance="xdut.xbias")
 
 
 def test_schematic_names_and_comments():
@@ -40,8 +50,8 @@ def test_two_candidates_fail():
 
 
 def test_missing_cell_fails():
-    with pytest.raises(ProbeError, match="no subcircuit hulref_bias"):
-        name_of("out", "enb", "vss", cell="hulref_bias")
+    with pytest.raises(ProbeError, match="no subcircuit hulref_startup"):
+        name_of("out", "enb", "vss", cell="hulref_startup")
 
 
 def test_garbled_netlists_fail():
