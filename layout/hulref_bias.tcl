@@ -6,16 +6,14 @@ load hulref_bias
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Floor plan: the 1.41 x 240 strings stand on the left with all their ends at the bottom.
-# To their right, from vss up: NMOS row, lanes, PMOS row, vdd rail, the pass device and
-# its copies, and the 0.35 x 54 row that degenerates them.
-
+# rows of the transistor block, right of the 1.41 x 240 strings
 set vss_rail -6.0
 set n_bottom 1.5
 set p_bottom 19.0
 set vdd_rail 25.0
 set copy_bottom 28.0
 set block_x0 50.0
+# The HV wells of two devices must stand 2 um apart, and each reaches about 0.48 um past its ring.
 set gap 3.0
 
 # met2 lanes between the NMOS and PMOS rows, NMOS gate nets below PMOS gate nets
@@ -32,7 +30,7 @@ proc reach {net x} {
     if {![dict exists $lane_hi $net] || $x > [dict get $lane_hi $net]} { dict set lane_hi $net $x }
 }
 
-# Spines between the strings and the transistors carry nets between the bands
+# met3 spines between the strings and the transistors, for nets that cross the rails
 set spine [dict create vdd 44.0 dpc 44.8 gate 45.6 vbn 46.4 vbm 47.2]
 
 # 1.41 x 240 strings: Rdn, Rdnc and Rdpc in one row with a dummy at each end
@@ -232,7 +230,7 @@ via2 [dict get $spine dpc] [dict get $channel dpc]
 hwire met2 [dict get $channel dpc] [expr {[big_x 16] - 0.16}] [expr {[dict get $spine dpc] + 0.185}]
 
 # Pass device and copies, gates down, each in its own well tied to its source.
-# Fingers of 12 um: the pass device 5, Mcn and Mcm 2, Msense 1.
+# 12 um fingers, five for the pass device, two each for Mcn and Mcm and one for Msense
 
 set copy_w 12.0
 set copy_l 6.0
@@ -266,7 +264,7 @@ foreach {name nf} $copies {
     hwire met2 $source_y [expr {$first - 0.16}] [expr {[strip_x $x $nf $copy_l [expr {$nf - $nf % 2}]] + 0.16}]
 }
 
-# drains on met2 across the bottom, each at its own height; vbn and vbm go left to their spines
+# drains on met2 across the bottom, each device at its own height so that vbn and vbm pass to their spines
 set drain_y [dict create mcn 30.0 mpass 31.0 mcm 32.0 msense 30.0]
 foreach {name nf} $copies {
     set x [dict get $copy_x $name]
@@ -289,7 +287,7 @@ via2 $gate_x [lane_y gate]
 reach gate $gate_x
 
 # 0.35 x 54 row: Rn (5), Rp (2), Rm (5) and Rs (10) with a dummy at each end.
-# The odd strings start on vdd at the top, the even ones at the bottom, so every string ends at the bottom.
+# The odd strings start on vdd at the top and the even ones at the bottom, so every string ends at the bottom.
 
 set small_l 54.0
 set small_pad [expr {$small_l / 2.0 + 1.0}]

@@ -19,8 +19,8 @@ set lane_enb 7.8
 set lane_en 8.6
 set lane_kickb 9.4
 
-# NMOS with gates up: sense mirror, kick clamp, kick inverter, en inverter, kick device.
-# PMOS with gates down above them, then the pull-up chain.
+# NMOS row with gates up, PMOS row with gates down above it.
+# The HV wells of two devices must stand 2 um apart, and each reaches about 0.48 um past its ring.
 set gap 3.0
 set mirror_x 7.4
 set clamp_x [expr {$mirror_x + [ring_x 5 2] + $gap + [ring_x 1 1]}]
@@ -38,7 +38,7 @@ fet n mkg $kick_dev_x [expr {$n_bottom + 0.21}] 0.42 8 1 top
 fet p mip $kick_inv_x [expr {$p_bottom + 0.5}] 1 1 1 bottom
 fet p menp $en_inv_x [expr {$p_bottom + 0.5}] 1 0.5 1 bottom
 fet p mkb $kick_dev_x $p_mid 0.42 8 1 bottom
-# Pull-up chain as one diffusion: kick, u3, u2, u1, vdd; the last finger takes enb, the others vss
+# pull-up chain as one diffusion from kick to vdd, its last finger on enb
 fet p mu $chain_x $p_mid 0.42 20 4 bottom
 
 # rails
