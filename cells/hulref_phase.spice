@@ -168,10 +168,4 @@ XMdsp sw u3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 XMdsbn swb t3 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdsbp swb t3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimate
-Cw_ph1 ph1 vss 5f
-Cw_ph2 ph2 vss 5f
-Cw_sw sw vss 5f
-Cw_swb swb vss 5f
-
 .ends
