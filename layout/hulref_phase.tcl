@@ -11,28 +11,26 @@ source [file join [file dirname [info script]] draw.tcl]
 # the clock select; tier 2 the two NAND, split and driver paths and the output chopper's latch;
 # tier 3 the two delay chains. Tiers 2 and 3 are mirrored about x = 0, phase 1 on the left.
 
-set pitch 0.7
+set pitch 0.6
 set w_max 2.0
 
 # Tracks of each channel, nearest the devices first; nets that share a track must not overlap
 set tracks(1n) {
-    {clk} {en} {clkdiv} {s} {sn0} {sn} {vdd} {clkdivb} {clr} {run} {ck} {dqb}
-    {dm1} {dmf} {dm2} {dn1} {dq} {c}
+    {en run dn1 c} {clk s} {clkdiv} {sn0 sn clkdivb} {vdd clr} {ck dq} {dqb} {dm1} {dm2} {dmf}
 }
 set tracks(1p) {
-    {clk} {en} {clkdiv} {s} {sn0} {sn} {sp} {vss} {clkdivb} {clr} {run} {ck} {dqb}
-    {dm1} {dmf} {dm2} {dn1} {dq} {c} {xc}
+    {en run dn1 xc} {sn0 clk vss clkdiv} {sn clkdivb} {sp clr c} {s} {ck dq} {dqb} {dm1} {dm2} {dmf}
 }
 set tracks(2n) {
-    {vdd} {a} {b} {c} {q} {qb} {t3} {u3} {sw} {swb} {reset} {set} {k1} {k2} {en}
-    {f1} {f2} {x1 x2} {t1 t2} {u1 u2} {ph1 ph2} {ph1b ph2b}
+    {ph1 ph2 ph1b ph2b x1 x2 f1 reset swb} {t1 t2 a b} {u1 u2 vdd} {f2 u3 set} {en} {k1 k2 q} {qb}
+    {t3 c} {sw}
 }
 set tracks(2p) {
-    {vss} {a} {b} {c} {q} {qb} {t3} {u3} {sw} {swb} {reset} {set} {k1} {k2} {en}
-    {f1} {f2} {x1 x2} {t1 t2} {u1 u2} {ph1 ph2} {ph1b ph2b}
+    {ph1 ph2 ph1b ph2b x1 x2 reset qb set} {t1 t2 a b} {u1 u2 vss} {f1 t3} {f2 u3} {en} {k1 k2 q}
+    {swb c} {sw}
 }
-set tracks(3n) {{ph1b ph2b} {e1a e2a} {e1b e2b} {e1c e2c} {f1 f2}}
-set tracks(3p) {{ph1b ph2b} {e1a e2a} {e1b e2b} {e1c e2c} {f1 f2}}
+set tracks(3n) {{ph1b ph2b e1b e2b f1 f2} {e1a e2a e1c e2c}}
+set tracks(3p) {{ph1b ph2b e1b e2b f1 f2} {e1a e2a e1c e2c}}
 set tracks(4n) {{ph1b ph2b} {k1 k2}}
 set tracks(4p) {{ph1b ph2b} {k1 k2}}
 
