@@ -262,12 +262,12 @@ column {sr4n 0.5 0.5 vss k2 set} {sr2p 2 0.5 set k2 sr1}
 column {sr3n 0.5 0.5 set b vss} {sr1p 2 0.5 sr1 b vdd}
 phase_path 2 b 1
 
-# Tier 3, one delay chain and the output chopper's delay
+# Tier 3, one delay chain, each stage's output facing the next stage
 proc delay_chain {k} {
     column [list e${k}n4 0.5 0.5 f$k e${k}c vss] [list e${k}p4 1 0.5 f$k e${k}c vdd]
-    column [list e${k}n3 0.5 10 vss e${k}b e${k}c] [list e${k}p3 1 10 vdd e${k}b e${k}c]
-    column [list e${k}n2 0.5 10 vss e${k}a e${k}b] [list e${k}p2 1 10 vdd e${k}a e${k}b]
-    column [list e${k}n1 0.5 10 vss ph${k}b e${k}a] [list e${k}p1 1 10 vdd ph${k}b e${k}a]
+    column [list e${k}n3 0.5 10 e${k}c e${k}b vss] [list e${k}p3 1 10 e${k}c e${k}b vdd]
+    column [list e${k}n2 0.5 10 e${k}b e${k}a vss] [list e${k}p2 1 10 e${k}b e${k}a vdd]
+    column [list e${k}n1 0.5 10 e${k}a ph${k}b vss] [list e${k}p1 1 10 e${k}a ph${k}b vdd]
 }
 start_row 3 0.0 -1
 delay_chain 1
@@ -278,7 +278,7 @@ delay_chain 2
 foreach k {1 2} d {-1 1} {
     start_row 4 0.0 $d
     column [list k${k}c 2 6 vss k$k vss] {}
-    column [list k${k}n 0.5 20 vss ph${k}b k$k] [list k${k}p 1 1 vdd ph${k}b k$k]
+    column [list k${k}n 0.5 20 k$k ph${k}b vss] [list k${k}p 1 1 k$k ph${k}b vdd]
 }
 
 # Risers between the channels of a tier, and down to the next
@@ -323,9 +323,9 @@ foreach k {1 2} {
     cross u$k i${k}n far {2n 2p}
     cross ph${k}b d${k}bn far {2n 2p 3p 3n 4p 4n}
     cross ph$k d${k}n far {2n 2p}
-    cross e${k}a e${k}n1 far {3n 3p}
-    cross e${k}b e${k}n2 far {3n 3p}
-    cross e${k}c e${k}n3 far {3n 3p}
+    cross e${k}a e${k}n1 near {3n 3p}
+    cross e${k}b e${k}n2 near {3n 3p}
+    cross e${k}c e${k}n3 near {3n 3p}
 }
 
 # Close PMOS rings share one n-well: the gap between them is filled with n tap, so that the
