@@ -15,6 +15,7 @@ DRAWN = {
     "hulref_buffer": (120.28, 103.30),
     "hulref_range": (215.43, 33.56),
     "hulref_trim": (223.34, 46.31),
+    "hulref_phase": (105.30, 68.60),
 }
 
 # The kit's fixed pnp_05v5_W0p68L0p68 cell is 3.98 um square, so it counts whole

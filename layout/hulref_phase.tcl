@@ -6,28 +6,30 @@ load hulref_phase
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Three tiers, each an NMOS row over its own channel of met2 tracks and a PMOS row under its own,
-# with the vss and vdd rails between the rows. Tier 1 holds the Schmitt trigger, the divider and
-# the clock select; tier 2 the two NAND, split and driver paths and the output chopper's latch;
-# tier 3 the two delay chains. Tiers 2 and 3 are mirrored about x = 0, phase 1 on the left.
+# Four tiers, each from the bottom up: a channel of met2 tracks, an NMOS row with its gates
+# down, the vss and vdd rails, a PMOS row with its gates up and its own channel. Tier 1 holds the
+# Schmitt trigger and the divider, tier 2 the NAND, split and driver paths and the output
+# chopper's latch, tier 3 the delay chains and tier 4 the output chopper's delay. Tiers 2 to 4
+# are mirrored about x = 0, phase 1 on the left, so that both phases see the same loads.
 
 set pitch 0.6
 set w_max 2.0
 
 # Tracks of each channel, nearest the devices first; nets that share a track must not overlap
 set tracks(1n) {
-    {en run dn1 c} {clk s} {clkdiv} {sn0 sn clkdivb} {vdd clr} {ck dq} {dqb} {dm1} {dm2} {dmf}
+    {en run dmf dqb dn1} {clk s} {clkdiv c dq} {sn0 sn clkdivb} {vdd clr} {ck} {dm1} {dm2}
 }
 set tracks(1p) {
-    {en run dn1 xc} {sn0 clk vss clkdiv} {sn clkdivb} {sp clr c} {s} {ck dq} {dqb} {dm1} {dm2} {dmf}
+    {en run dmf dqb dn1} {sn0 clk vss clkdiv c dq} {sn clkdivb} {sp clr} {s} {ck} {dm1 xc} {dm2}
 }
+# Tier 2 keeps mirrored nets on one track, and f1 and f2, q and qb swap tracks between the channels.
 set tracks(2n) {
-    {ph1 ph2 ph1b ph2b x1 x2 f1 reset swb} {t1 t2 a b} {u1 u2 vdd} {f2 u3 set} {en} {k1 k2 q} {qb}
-    {t3 c} {sw}
+    {ph1 ph2 ph1b ph2b x1 x2 reset set swb sw} {t1 t2 a b} {u1 u2 vdd} {f1} {f2} {en}
+    {k1 k2 t3 u3} {q} {qb} {c}
 }
 set tracks(2p) {
-    {ph1 ph2 ph1b ph2b x1 x2 reset qb set} {t1 t2 a b} {u1 u2 vss} {f1 t3} {f2 u3} {en} {k1 k2 q}
-    {swb c} {sw}
+    {ph1 ph2 ph1b ph2b x1 x2 reset set swb sw} {t1 t2 a b} {u1 u2 vss} {f2} {f1} {en}
+    {k1 k2 t3 u3} {qb} {q} {c}
 }
 set tracks(3n) {{ph1b ph2b e1b e2b f1 f2} {e1a e2a e1c e2c}}
 set tracks(3p) {{ph1b ph2b e1b e2b f1 f2} {e1a e2a e1c e2c}}
@@ -197,7 +199,7 @@ proc cross {net device end channels} {
     vwire3 $x $y1 $y2
 }
 
-# Tier 1: Schmitt trigger, divider clear, divider, clock select
+# Tier 1: Schmitt trigger
 start_row 1 -44.0 1
 column {sn0 2 0.5 vss en sn0} {sc1 0.5 0.5 vdd en sn0}
 column {sn1 0.5 1 sn0 clk sn} {sc2 0.5 0.5 vdd en sn}
@@ -207,27 +209,31 @@ column {} {sp0 1 0.5 s en vdd}
 column {} {sp3 1.5 1 vss s sp}
 column {} {sc3 0.5 0.5 vdd en sp}
 
+# divider clear and clock
 column {r4n 0.5 0.5 vss clkdiv clkdivb} {r4p 1 0.5 vdd clkdiv clkdivb}
 column {r2n 1 0.5 vss clkdiv rm} {r2p 1 0.5 vdd clkdiv clr}
 column {r1n 1 0.5 rm en clr} {r1p 1 0.5 clr en vdd}
 column {r3n 0.5 0.5 vss clr run} {r3p 1 0.5 vdd clr run}
-
 column {kn 0.5 0.5 vss s ck} {kp 1 0.5 vdd s ck}
-column {m1n 0.5 0.5 dqb s dm1} {m1p 1 0.5 dqb ck dm1}
-column {m5n 0.5 0.5 dm1 ck dmf} {m5p 1 0.5 dm1 s dmf}
-column {m4n 0.5 0.5 dmf dm2 vss} {m4p 1 0.5 dmf dm2 vdd}
-column {m3n 1 0.5 vss run dmm} {m3p 1 0.5 vdd run dm2}
-column {m2n 1 0.5 dmm dm1 dm2} {m2p 1 0.5 dm2 dm1 vdd}
-column {n1n 0.5 0.5 dm2 ck dn1} {n1p 1 0.5 dm2 s dn1}
-column {n5n 0.5 0.5 dn1 s dqb} {n5p 1 0.5 dn1 ck dqb}
+
+# Divider master, clock select, divider slave. The clock select sits next to the axis, so that c
+# reaches the true and complement clock of tier 2 in a short run.
+column {m2n 1 0.5 dm2 dm1 dmm} {m2p 1 0.5 vdd dm1 dm2}
+column {m3n 1 0.5 dmm run vss} {m3p 1 0.5 dm2 run vdd}
+column {m4n 0.5 0.5 vss dm2 dmf} {m4p 1 0.5 vdd dm2 dmf}
+column {m5n 0.5 0.5 dmf ck dm1} {m5p 1 0.5 dmf s dm1}
+column {m1n 0.5 0.5 dm1 s dqb} {m1p 1 0.5 dm1 ck dqb}
+
+column {x4n 1 0.5 vss clkdiv xb} {x4p 2 0.5 vdd clkdiv xc}
+column {x3n 1 0.5 xb dqb c} {x2p 2 0.5 xc clkdivb c}
+column {x1n 1 0.5 c s xa} {x1p 2 0.5 c s xc}
+column {x2n 1 0.5 xa clkdivb vss} {x3p 2 0.5 xc dqb vdd}
+
 column {n4n 0.5 0.5 dqb dq vss} {n4p 1 0.5 dqb dq vdd}
+column {n5n 0.5 0.5 dqb s dn1} {n5p 1 0.5 dqb ck dn1}
+column {n1n 0.5 0.5 dn1 ck dm2} {n1p 1 0.5 dn1 s dm2}
 column {n2n 0.5 0.5 vss dn1 dq} {n2p 2 0.5 vdd dn1 dnm}
 column {n3n 0.5 0.5 dq clr vss} {n3p 2 0.5 dnm clr dq}
-
-column {x2n 1 0.5 vss clkdivb xa} {x3p 2 0.5 vdd dqb xc}
-column {x1n 1 0.5 xa s c} {x1p 2 0.5 xc s c}
-column {x3n 1 0.5 c dqb xb} {x2p 2 0.5 c clkdivb xc}
-column {x4n 1 0.5 xb clkdiv vss} {x4p 2 0.5 xc clkdiv vdd}
 
 # Tier 2, one phase path: NAND, split and drivers
 proc phase_path {k in other} {
@@ -294,13 +300,13 @@ cross clr r1n far {1n 1p}
 cross en g1n3 g {1n 1p 2p 2n}
 cross run r3n far {1n 1p}
 cross ck kn far {1n 1p}
-cross dqb m1n near {1n 1p}
-cross dm1 m1n far {1n 1p}
-cross dmf m5n far {1n 1p}
+cross dqb m1n far {1n 1p}
+cross dm1 m1n near {1n 1p}
+cross dmf m5n near {1n 1p}
 cross dm2 m4n g {1n 1p}
-cross dn1 n1n far {1n 1p}
+cross dn1 n1n near {1n 1p}
 cross dq n4n g {1n 1p}
-cross c x1n far {1n 1p 2p 2n}
+cross c x3n far {1n 1p 2p 2n}
 
 cross vdd t3n g {2n 2vdd}
 cross vss ap g {2p 2vss}
@@ -361,7 +367,7 @@ rect met1 [expr {$right - 0.5}] [expr {$rail(4vdd) - 0.4}] [expr {$right + 0.5}]
 
 # inputs run out to the left edge, outputs a little beyond their drivers
 foreach net {clk en clkdiv} {
-    on_track 1n $net [expr {$left - 1.0}]
+    on_track 1n $net [expr {$left - 0.5}]
 }
 set outputs [list ph1 [expr {$pinx(d1n,far) - 1.0}] ph2 [expr {$pinx(d2n,far) + 1.0}] \
     swb [expr {$pinx(dsbn,near) - 1.0}] sw [expr {$pinx(dsn,near) + 1.0}]]
@@ -398,7 +404,7 @@ foreach channel [array names tracks] {
 pin_label vdd met1 $right [expr {($rail(2vdd) + $rail(1vdd)) / 2.0}]
 pin_label vss met1 $left [expr {($rail(2vss) + $rail(1vss)) / 2.0}]
 foreach net {clk en clkdiv} {
-    pin_label $net met2 [expr {$left - 0.8}] $track_y(1n,$net)
+    pin_label $net met2 [expr {$left - 0.5}] $track_y(1n,$net)
 }
 foreach {net x} $outputs {
     pin_label $net met2 $x $track_y(2n,$net)
