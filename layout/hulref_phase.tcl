@@ -386,7 +386,6 @@ dict for {key xs} $spans {
 # Nets that share a track must keep apart
 foreach channel [array names tracks] {
     foreach group $tracks($channel) {
-        set nets [lsort [dict keys [dict get $drawn $channel]]]
         set placed {}
         foreach net $group {
             if {![dict exists $drawn $channel $net]} { error "track of $net in $channel is never used" }
