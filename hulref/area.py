@@ -17,6 +17,7 @@ DRAWN = {
     "hulref_trim": (223.34, 46.31),
     "hulref_bias": (128.26, 249.78),
     "hulref_startup": (129.31, 16.30),
+    "hulref_phase": (105.30, 68.60),
 }
 
 # The kit's fixed pnp_05v5_W0p68L0p68 cell is 3.98 um square, so it counts whole
