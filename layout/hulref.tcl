@@ -12,15 +12,9 @@ gds readonly true
 gds noduplicates true
 
 set leaves {hulref_ota hulref_core hulref_trim hulref_range hulref_buffer hulref_bias hulref_startup hulref_phase}
-set drawn {}
 foreach leaf $leaves {
-    if {[file exists build/layout/$leaf.gds]} {
-        gds read build/layout/$leaf.gds
-        lappend drawn $leaf
-    }
-}
-foreach leaf {hulref_ota hulref_core hulref_trim hulref_range hulref_buffer} {
-    if {[lsearch $drawn $leaf] < 0} { error "build/layout/$leaf.gds is missing" }
+    if {![file exists build/layout/$leaf.gds]} { error "build/layout/$leaf.gds is missing" }
+    gds read build/layout/$leaf.gds
 }
 
 # Reading a kit cell drawn on a finer grid can rescale Magic's units, so draw.tcl's um follows
@@ -29,7 +23,7 @@ set unit [expr {1.0 / round(1.0 / [cif scale out])}]
 proc um {x} { global unit; return [expr {int(round($x / $unit))}] }
 
 # each leaf's own extent and port labels, in um
-foreach leaf $drawn {
+foreach leaf $leaves {
     load $leaf
     select top cell
     set extent($leaf) [lmap v [box values] {expr {$v * $unit}}]
@@ -45,34 +39,34 @@ foreach leaf $drawn {
     }
 }
 
-# Boxes held for the leaves not drawn yet (width and height in um)
-set estimate(hulref_bias) {150.0 150.0}
-set estimate(hulref_startup) {30.0 30.0}
-set estimate(hulref_phase) {120.0 60.0}
-
 proc leaf_size {leaf} {
-    global extent estimate
-    if {[info exists extent($leaf)]} {
-        lassign $extent($leaf) x1 y1 x2 y2
-        return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-    }
-    return $estimate($leaf)
+    global extent
+    lassign $extent($leaf) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 load hulref
 box values 0 0 0 0
 select clear
 
-# Places a leaf with its lower-left corner at (x, y); flip turns it upside down.
-proc put {leaf name x y {flip 0}} {
-    global drawn frame
+# Places a leaf with its lower-left corner at (x, y), as drawn (plain), upside down (flip),
+# turned half round (turn) or on its side with its x axis up (transpose).
+proc put {leaf name x y {orient plain}} {
+    global frame
     lassign [leaf_size $leaf] w h
-    set frame($leaf) [list $x $y [expr {$x + $w}] [expr {$y + $h}] $flip]
-    if {[lsearch $drawn $leaf] < 0} return
+    if {$orient eq "transpose"} { lassign [list $h $w] w h }
+    set frame($leaf) [list $x $y [expr {$x + $w}] [expr {$y + $h}] $orient]
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $leaf
     identify $name
-    if {$flip} { upsidedown }
+    switch $orient {
+        flip { upsidedown }
+        turn { upsidedown; sideways }
+        transpose { clockwise 90; upsidedown }
+    }
+    select cell $name
+    set b [box values]
+    move [expr {[um $x] - [lindex $b 0]}] [expr {[um $y] - [lindex $b 1]}]
     select clear
 }
 
@@ -80,10 +74,15 @@ proc put {leaf name x y {flip 0}} {
 proc at {leaf x y} {
     global extent frame
     lassign $extent($leaf) x1 y1 x2 y2
-    lassign $frame($leaf) px py qx qy flip
-    set mx [expr {$px + $x - $x1}]
-    set my [expr {$flip ? $qy - ($y - $y1) : $py + $y - $y1}]
-    return [list $mx $my]
+    lassign $frame($leaf) px py qx qy orient
+    set u [expr {$x - $x1}]
+    set v [expr {$y - $y1}]
+    switch $orient {
+        plain { return [list [expr {$px + $u}] [expr {$py + $v}]] }
+        flip { return [list [expr {$px + $u}] [expr {$qy - $v}]] }
+        turn { return [list [expr {$qx - $u}] [expr {$qy - $v}]] }
+        transpose { return [list [expr {$px + $v}] [expr {$py + $u}]] }
+    }
 }
 proc side_of {leaf side} {
     global frame
@@ -125,10 +124,11 @@ proc edge_pin {name layer x1 y1 x2 y2} {
 
 # Floorplan
 #
-#   +--------------+   +-------------+   startup above the bias
-#   | hulref_ota   | | | hulref_bias |
+#   +--------------+   +-------------+ +
+#   | hulref_ota   | | | hulref_bias | | startup, on its side
+#   |              | | |             | +
 #   +--------------+ | +-------------+
-#   === vdd, vss straps; sw, swb, tail, top ===
+#   === vdd, vss straps; sw, swb, tail, top, ph1 ===
 #      +---------+   | +-----------+
 #      | core    |   | | phase     |
 #   +--+---------+-+ | +-----------+
@@ -139,7 +139,10 @@ proc edge_pin {name layer x1 y1 x2 y2} {
 #   trim pins, vref    vertical straps and the buffer's inputs
 #
 # The core is turned upside down so that its input pair and switches face the amplifier, and
-# the phase generator sits beside the core's switches, away from its input pair.
+# the phase generator sits beside the core's switches, away from its input pair. The phase
+# generator is turned half round, so that its clock inputs face the right edge and its sw and
+# swb columns run up into the strap band. The start-up stands on its side right of the bias, its
+# sense end level with the bias's sense output and its gate on the amplifier's gate line.
 
 set margin 8.0
 set gap 12.0
@@ -158,24 +161,34 @@ set core_d1_via [expr {$core_d1_x - 3.0}]
 set core_d2_via [expr {$core_d1_x - 2.0}]
 set ota_x $margin
 set core_x [expr {$ota_x + $ota_d1_x - [lindex $extent(hulref_ota) 0] - ($core_d1_via - [lindex $extent(hulref_core) 0])}]
-put hulref_core xcore $core_x [expr {[side_of hulref_trim top] + $gap}] 1
+put hulref_core xcore $core_x [expr {[side_of hulref_trim top] + $gap}] flip
 
 set vx [side_of hulref_trim right]
 set rx [expr {$vx + $column_gap}]
 put hulref_buffer xbuf $rx $pin_band
-put hulref_phase xphase $rx [expr {[side_of hulref_buffer top] + 10.0}]
+
+# The phase generator's ph2 output sits level with the core's ph2 line.
+lassign [at hulref_core 0 [lindex $label(hulref_core,ph2) 1]] - ph2_y
+set ph2_y [expr {$ph2_y - 1.2}]
+lassign $extent(hulref_phase) - phase_y1
+lassign [leaf_size hulref_phase] - phase_h
+set phase_bottom [expr {$ph2_y + [lindex $label(hulref_phase,ph2) 1] - $phase_y1 - $phase_h}]
+if {$phase_bottom < [side_of hulref_buffer top] + 8.0} { error "phase generator runs into the buffer" }
+put hulref_phase xphase $rx $phase_bottom turn
 
 set channel [expr {max([side_of hulref_core top], [side_of hulref_phase top])}]
 set ob [expr {$channel + $strap_band}]
 put hulref_ota xota $ota_x $ob
 put hulref_bias xbias $rx $ob
-lassign [leaf_size hulref_bias] bias_w
-lassign [leaf_size hulref_startup] startup_w
-put hulref_startup xstart [expr {$rx + $bias_w - $startup_w}] [expr {[side_of hulref_bias top] + $gap}]
+set xr [side_of hulref_bias right]
 
-set xr [expr {$rx + $bias_w}]
-set macro_right [expr {$xr + 8.0}]
-set macro_top [expr {max([side_of hulref_ota top], [side_of hulref_startup top]) + $margin}]
+# start-up: its gate label on the amplifier's gate line
+lassign [pin_at hulref_ota gate] - gate_y
+lassign $extent(hulref_startup) startup_x1
+put hulref_startup xstart [expr {$xr + 3.0}] [expr {$gate_y - ([lindex $label(hulref_startup,gate) 0] - $startup_x1)}] transpose
+
+set macro_right [expr {[side_of hulref_startup right] + 3.0}]
+set macro_top [expr {max([side_of hulref_ota top], [side_of hulref_bias top], [side_of hulref_startup top]) + $margin}]
 
 # tracks
 set swb_y [expr {$ob - 2.0}]
@@ -184,6 +197,7 @@ set vdd_h [list [expr {$ob - 7.5}] [expr {$ob - 4.5}]]
 set vss_h [list [expr {$ob - 12.0}] [expr {$ob - 9.0}]]
 set tail_y [expr {$ob - 14.0}]
 set top_y [expr {$ob - 16.0}]
+set ph1_y [expr {$channel + 2.0}]
 set vss_v [list [expr {$vx + 1.5}] [expr {$vx + 3.5}]]
 set vdd_v [list [expr {$vx + 4.5}] [expr {$vx + 6.5}]]
 set vbp_x [expr {$vx + 8.5}]
@@ -262,30 +276,59 @@ via2 $cx $tail_y
 m3 $cx $tail_y $cx $cy
 via2 $cx $cy
 
-# sw, swb: spines down to their tracks, east over the phase generator's box
-foreach net {sw swb} y [list $sw_y $swb_y] reach {8.0 10.0} {
+# sw, swb: spines down to their tracks, east, then down the phase generator's columns
+foreach net {sw swb} y [list $sw_y $swb_y] {
     lassign [pin_at hulref_ota $net] x spine_y
+    lassign [pin_at hulref_phase $net] px py
     m3 $x $spine_y $x $y
     via2 $x $y
-    m2 $x $y [expr {$rx + $reach}] $y
+    m2 $x $y $px $y
+    via2 $px $y
+    m3 $px $y $px $py
+    via2 $px $py
 }
+lassign [pin_at hulref_phase sw] sw_x
+lassign [pin_at hulref_phase swb] swb_x
+if {$sw_x >= $swb_x} { error "sw must reach the phase generator left of swb" }
 
-# ph1, ph2: from the core's switch gate tracks east to the phase generator's box
+# ph1, ph2: from the core's switch gate tracks east. ph2 runs straight into the phase generator's
+# left end; ph1 climbs beside it, crosses above it and drops onto its right end.
 foreach net {ph1 ph2} via {101.6 109.6} jog {1.2 -1.2} reach {3.0 4.5} {
     lassign [at hulref_core $via [lindex $label(hulref_core,$net) 1]] x y
     set turn [expr {[side_of hulref_core right] + $reach}]
     via2 $x $y
     m3 $x $y $x [expr {$y + $jog}] $turn [expr {$y + $jog}]
     via2 $turn [expr {$y + $jog}]
-    m2 $turn [expr {$y + $jog}] $rx [expr {$y + $jog}]
+    set ph_line($net) [list $turn [expr {$y + $jog}]]
 }
+lassign $ph_line(ph2) x y
+lassign [pin_at hulref_phase ph2] px py
+if {abs($py - $y) > 0.001} { error "ph2: phase generator at $py, core line at $y" }
+m2 $x $y $px $py
+lassign $ph_line(ph1) x y
+lassign [pin_at hulref_phase ph1] px py
+set climb [expr {$rx - 2.0}]
+m2 $x $y $climb $y
+via2 $climb $y
+m3 $climb $y $climb $ph1_y
+via2 $climb $ph1_y
+m2 $climb $ph1_y $px $ph1_y
+via2 $px $ph1_y
+m3 $px $ph1_y $px $py
+via2 $px $py
 
-# top: from the core's top track up through the core to the strap band, east under the bias box
+# top: from the core's top track up through the core to the strap band, east, and up into the
+# bias beside its pass device's drain line
 lassign [at hulref_core 91.2 [lindex $label(hulref_core,top) 1]] x y
+lassign [pin_at hulref_bias top] tx ty
+set tx [expr {$tx - 0.85}]
 via2 $x $y
 m3 $x $y $x $top_y
 via2 $x $top_y
-m2 $x $top_y [expr {$rx + 20.0}] $top_y
+m2 $x $top_y $tx $top_y
+via2 $tx $top_y
+m3 $tx $top_y $tx $ty
+via2 $tx $ty
 
 # trim_hi, trim_lo: core tracks down to the channel, over to the ends of the trim's row
 lassign [at hulref_core 93.7 [lindex $label(hulref_core,trim_hi) 1]] cx cy
@@ -329,27 +372,51 @@ m3 $fb_x $fb_y $fb_x $inn_y
 via2 $fb_x $inn_y
 m2 $fb_x $inn_y [expr {$rx + 1.0}] $inn_y
 
-# vbp: the amplifier's bias line east to the bias box, and down the column to the buffer
+# Bias lines: the amplifier's lines east, each down or up a met3 jog left of the bias onto its own
+# lane's height, and along that lane into the bias. vbp also runs down the column to the buffer.
 lassign [at hulref_ota 146.0 [lindex $label(hulref_ota,vbp) 1]] x y
 lassign [pin_at hulref_buffer vbp] - buffer_vbp_y
-m2 $x $y $rx $y
 via2 $vbp_x $y
 m3 $vbp_x $y $vbp_x $buffer_vbp_y
 via2 $vbp_x $buffer_vbp_y
 m2 $vbp_x $buffer_vbp_y [expr {$rx + 1.0}] $buffer_vbp_y
-
-# vbpc, vbn, vbnc: the amplifier's bias lines east to the bias box
-foreach net {vbpc vbn vbnc} from {131.9 159.9 140.2} {
+foreach net {vbn vbnc vbp vbpc} from {159.9 140.2 146.0 131.9} jog {4.84 4.04 3.24 2.44} {
     lassign [at hulref_ota $from [lindex $label(hulref_ota,$net) 1]] x y
-    m2 $x $y $rx $y
+    lassign [pin_at hulref_bias $net] lane_x lane_y
+    set jog_x [expr {$rx - $jog}]
+    m2 $x $y $jog_x $y
+    via2 $jog_x $y
+    m3 $jog_x $y $jog_x $lane_y
+    via2 $jog_x $lane_y
+    m2 $jog_x $lane_y $lane_x $lane_y
 }
 
-# gate: off the filter's end, east to the bias box
+# gate: off the filter's end, east over the bias to the start-up, with a drop onto the top of the
+# bias's gate spine
 lassign [pin_at hulref_ota gate] x y
+lassign [pin_at hulref_startup gate] sx sy
+if {abs($sy - $y) > 0.001} { error "gate: start-up at $sy, amplifier at $y" }
 set turn [expr {[side_of hulref_ota right] + 2.0}]
 m3 $x $y $turn $y
 via2 $turn $y
-m2 $turn $y $rx $y
+m2 $turn $y $sx $y
+lassign [at hulref_bias 45.6 27.68] bx by
+via2 $bx $y
+m3 $bx $y $bx $by
+
+# vbn: out of the bias's lane end, up between bias and start-up, and in over the start-up's gate
+lassign [pin_at hulref_bias vbn] x y
+lassign [pin_at hulref_startup vbn] sx sy
+set riser [expr {$xr + 2.0}]
+m2 $x $y $riser $y
+via2 $riser $y
+m3 $riser $y $riser $sy $sx $sy
+via2 $sx $sy
+
+# sense: bias to start-up
+lassign [pin_at hulref_bias sense] x y
+lassign [pin_at hulref_startup sense] sx sy
+m2 $x $y $sx $y $sx $sy
 
 # range_sel and en: the buffer's lines out to the right edge; range_sel around to the range
 lassign [at hulref_buffer 107.8 [lindex $label(hulref_buffer,range_sel) 1]] x range_sel_y
@@ -368,18 +435,60 @@ m3 $range_sel_x $around_y $range_sel_x $rs_y
 via2 $range_sel_x $rs_y
 m2 $range_sel_x $rs_y $rs_x $rs_y
 
-# en up the right margin to the phase, bias and startup boxes
-set en_x [expr {$xr + 4.0}]
+# en: up under the start-up's en input, with branches west to the phase generator and the bias
+lassign [pin_at hulref_startup en] en_x startup_en_y
+set en_top [expr {[side_of hulref_startup bottom] - 0.6}]
 via2 $en_x $en_y
-m3 $en_x $en_y $en_x [expr {([side_of hulref_startup bottom] + [side_of hulref_startup top]) / 2.0}]
+m3 $en_x $en_y $en_x $en_top
+via2 $en_x $en_top
+m2 $en_x $en_top $en_x $startup_en_y
+foreach leaf {hulref_phase hulref_bias} {
+    lassign [pin_at $leaf en] x y
+    via2 $en_x $y
+    m2 $en_x $y $x $y
+}
 
-# clk, clkdiv in from the right edge to the phase box
-set phase_mid [expr {([side_of hulref_phase bottom] + [side_of hulref_phase top]) / 2.0}]
-set clk_y [expr {$phase_mid + 2.0}]
-set clkdiv_y [expr {$phase_mid - 2.0}]
-m2 [side_of hulref_phase right] $clk_y $macro_right $clk_y
-m2 [side_of hulref_phase right] $clkdiv_y $macro_right $clkdiv_y
+# clk, clkdiv in from the right edge to the phase generator's inputs
+lassign [pin_at hulref_phase clk] x clk_y
+m2 $x $clk_y $macro_right $clk_y
+lassign [pin_at hulref_phase clkdiv] x clkdiv_y
+m2 $x $clkdiv_y $macro_right $clkdiv_y
 
+# supplies of the bias, start-up and phase generator, each down or up to its horizontal strap
+proc drop {x y strap} {
+    lassign $strap low high
+    run met3 1.0 [list $x $y $x [expr {($low + $high) / 2.0}]]
+    foreach dy {-0.9 0 0.9} { via2 $x [expr {($low + $high) / 2.0 + $dy}] }
+}
+lassign [pin_at hulref_bias vdd] x y
+set x [expr {$x - 0.3}]
+via1 $x $y
+m2 $x $y [expr {$xr + 0.6}] $y
+via2 [expr {$xr + 0.6}] $y
+drop [expr {$xr + 0.6}] $y $vdd_h
+foreach at_x {112.0 120.0} {
+    lassign [at hulref_bias $at_x [lindex $label(hulref_bias,vss) 1]] x y
+    stack $x $y
+    drop $x $y $vss_h
+}
+foreach net {vdd vss} strap [list $vdd_h $vss_h] {
+    lassign [pin_at hulref_startup $net] x y
+    stack $x $y
+    drop $x $y $strap
+}
+
+# The phase generator's rails end in vertical met1 bars at its sides, each tapped near the top.
+lassign [at hulref_phase [lindex $label(hulref_phase,vdd) 0] 7.5] x y
+via1 $x $y
+m2 $x $y [expr {$rx - 0.9}] $y
+via2 [expr {$rx - 0.9}] $y
+drop [expr {$rx - 0.9}] $y $vdd_h
+lassign [at hulref_phase [lindex $label(hulref_phase,vss) 0] 3.5] x y
+set phase_right [side_of hulref_phase right]
+via1 $x $y
+m2 $x $y [expr {$phase_right + 0.9}] $y
+via2 [expr {$phase_right + 0.9}] $y
+drop [expr {$phase_right + 0.9}] $y $vss_h
 # vref: the buffer's output plates straight down to the pin, the range's top end along the pin band
 lassign [at hulref_buffer 5.0 -59.5] vref_x -
 rect met3 [expr {$vref_x - 1.0}] 0 [expr {$vref_x + 1.0}] [expr {[side_of hulref_buffer bottom] + 1.5}]
