@@ -457,8 +457,10 @@ m2 $x $clkdiv_y $macro_right $clkdiv_y
 # supplies of the bias, start-up and phase generator, each down or up to its horizontal strap
 proc drop {x y strap} {
     lassign $strap low high
-    run met3 1.0 [list $x $y $x [expr {($low + $high) / 2.0}]]
-    foreach dy {-0.9 0 0.9} { via2 $x [expr {($low + $high) / 2.0 + $dy}] }
+    set middle [expr {($low + $high) / 2.0}]
+    run met3 1.0 [list $x $y $x $middle]
+    rect met3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+    foreach dy {-0.9 0 0.9} { via2 $x [expr {$middle + $dy}] }
 }
 lassign [pin_at hulref_bias vdd] x y
 set x [expr {$x - 0.3}]
@@ -477,13 +479,13 @@ foreach net {vdd vss} strap [list $vdd_h $vss_h] {
     drop $x $y $strap
 }
 
-# The phase generator's rails end in vertical met1 bars at its sides, each tapped near the top.
-lassign [at hulref_phase [lindex $label(hulref_phase,vdd) 0] 7.5] x y
+# The phase generator's rails end in vertical met1 bars at its sides, tapped at their labels.
+lassign [pin_at hulref_phase vdd] x y
 via1 $x $y
 m2 $x $y [expr {$rx - 0.9}] $y
 via2 [expr {$rx - 0.9}] $y
 drop [expr {$rx - 0.9}] $y $vdd_h
-lassign [at hulref_phase [lindex $label(hulref_phase,vss) 0] 3.5] x y
+lassign [pin_at hulref_phase vss] x y
 set phase_right [side_of hulref_phase right]
 via1 $x $y
 m2 $x $y [expr {$phase_right + 0.9}] $y
