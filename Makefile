@@ -37,6 +37,7 @@ layout:
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_core.gds doc/hulref_core_layout.png
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref_ota.gds doc/hulref_ota_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/hulref.gds doc/hulref_layout.png 1000
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout

@@ -418,11 +418,14 @@ lassign [pin_at hulref_bias sense] x y
 lassign [pin_at hulref_startup sense] sx sy
 m2 $x $y $sx $y $sx $sy
 
+# Wires that end on the edge stop half their width short of it.
+set edge_end [expr {$macro_right - 0.2}]
+
 # range_sel and en: the buffer's lines out to the right edge; range_sel around to the range
 lassign [at hulref_buffer 107.8 [lindex $label(hulref_buffer,range_sel) 1]] x range_sel_y
-m2 $x $range_sel_y $macro_right $range_sel_y
+m2 $x $range_sel_y $edge_end $range_sel_y
 lassign [at hulref_buffer 107.8 [lindex $label(hulref_buffer,en) 1]] x en_y
-m2 $x $en_y $macro_right $en_y
+m2 $x $en_y $edge_end $en_y
 set around_x [expr {$xr + 2.0}]
 set around_y [expr {[side_of hulref_buffer top] + 5.0}]
 lassign [at hulref_range 216.3 [lindex $label(hulref_range,range_sel) 1]] rs_x rs_y
@@ -450,9 +453,9 @@ foreach leaf {hulref_phase hulref_bias} {
 
 # clk, clkdiv in from the right edge to the phase generator's inputs
 lassign [pin_at hulref_phase clk] x clk_y
-m2 $x $clk_y $macro_right $clk_y
+m2 $x $clk_y $edge_end $clk_y
 lassign [pin_at hulref_phase clkdiv] x clkdiv_y
-m2 $x $clkdiv_y $macro_right $clkdiv_y
+m2 $x $clkdiv_y $edge_end $clkdiv_y
 
 # supplies of the bias, start-up and phase generator, each down or up to its horizontal strap
 proc drop {x y strap} {
@@ -503,7 +506,7 @@ set bit_pins {}
 foreach bit {0 1 2 3 4} from {148.0 151.0 154.0 157.0 160.0} {
     lassign [at hulref_trim $from [lindex $label(hulref_trim,trim$bit) 1]] x y
     via2 $x $y
-    m3 $x $y $x 0
+    m3 $x $y $x 0.2
     lappend bit_pins $x
 }
 

@@ -124,6 +124,22 @@ of the core and the amplifier below.
 
 ![hulref_ota layout](doc/hulref_ota_layout.png)
 
+The macro, layout/hulref.tcl, reads the eight leaves' GDS, places them by their bounding boxes
+and draws every net between them on met2 and met3, with vdd and vss straps across the whole
+width and up its height. It is 396.40 x 476.71 um (188,968 um2). The start-up stands on its side
+beside the bias, so that sense and the amplifier's gate line stay short, and the phase generator
+is turned half round under the strap band, its clock inputs facing the right edge and away from
+the core's input pair. signoff/hulref_top.toml extracts it flat and holds its DRC, LVS, LEF and
+macro_function (0.24 % worst, fast_hot, 1.2 V range). `make layout-plot` draws it as well.
+
+| pin | edge | metal |
+|---|---|---|
+| vdd, vss | left | met2 |
+| trim0 to trim4, vref | bottom | met3 |
+| en, range_sel, clk, clkdiv | right | met2 |
+
+![hulref macro layout](doc/hulref_layout.png)
+
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in signoff/ that .ci/run
@@ -302,4 +318,4 @@ runs `make test` and prints signoff/pending.
 | sign-off CPU time | 210.6 CPU-minutes and 29.7 minutes of wall time on 8 cores in the last pass (201.2 and 28.9 in the pass before it); the 200-minute limit of this revision and the 150-minute aim are missed, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
-| hulref_bias, hulref_startup and hulref_phase drawn, the macro assembled with its LEF | not yet, listed in signoff/pending |
+| the macro assembled with its LEF | DRC, LVS, LEF and macro_function pass in signoff/hulref_top.toml |
