@@ -367,3 +367,38 @@ extracted amplifier delays that recovery by about 20 us. Copies of the run with 
 time put back as schematic showed the amplifier alone to be the cause (52 ppm with its
 schematic). The span is now 450 us, which leaves 15.6 and 17.5 ppm at slow_cold, where the wake
 time reads 0.271 ms (0.252 ms with the amplifier as schematic) against the 1 ms row.
+
+High-voltage n-wells between PMOS rings
+---------------------------------------
+The generated g5v0d10v5 PMOS carries its own high-voltage n-well, which reaches about 0.48 um
+past its guard ring. In the start-up, PMOS rings placed 2.6 um apart broke Magic's nwell.8, so
+the rings of hulref_startup and hulref_bias stand 3.0 um apart. In the phase generator the PMOS
+first sat at the NMOS column pitch, which left gaps of 0.5 to 1.5 um between wells (nwell.8,
+nwell.2a, hvi.5), and overlapping rings of different widths misaligned their contacts
+(licon.2). Its PMOS rings now stand 0.5 um apart with the gaps filled with high-voltage n-tap
+and n-well in the top cell. Magic then warns "parent and child disagree" on the HVI layer at
+eight places of that fill while writing the GDS, and both DRC decks pass the written GDS.
+
+Swapped drain and source in the extraction
+------------------------------------------
+Magic writes some extracted fingers with drain and source the other way round (the pass device
+comes out both as "top gate sp" and "sp gate top"). The pd bench finds the bias's gate and vbn
+power-down switches by their terminals through hulref/probe.py, as it does the buffer's vref
+switch, and a run whose probe finds no such switch is void rather than reading zero.
+
+Delay chains of the drawn phase generator
+-----------------------------------------
+In the first drawing of hulref_phase the input chopper's gap grew from 32.7 to 47.7 ns at tt,
+because each L=10 stage's output faced away from the next stage and every long gate carries a
+full-length contact pad. Each stage's output, and k1 and k2, now face the next stage, which
+gives 42.6 ns. The rest is the gate pads' own capacitance.
+
+Divider phase asymmetry in the drawn phase generator
+----------------------------------------------------
+With the phase generator drawn, the two chopper phases in clkdiv mode differ by 0.038 % of the
+period at tt and 0.048 % at slow_cold, against 0.003 % with the schematic and a limit of
+0.05 %. Removing groups of the extracted capacitance at tt gave 0.015 % with none left, 0.023 %
+without that of a, b and c, and 0.068 % without that of the latch nets, so the figure is a
+balance of several loads rather than one long wire. q also carries about 6 fF more wiring than
+qb. Moving the clock select next to the axis of symmetry shortened c without moving the figure.
+The row is met, with little margin at slow_cold.
