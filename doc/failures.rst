@@ -402,3 +402,35 @@ without that of a, b and c, and 0.068 % without that of the latch nets, so the f
 balance of several loads rather than one long wire. q also carries about 6 fF more wiring than
 qb. Moving the clock select next to the axis of symmetry shortened c without moving the figure.
 The row is met, with little margin at slow_cold.
+
+Grid of the merged leaves
+-------------------------
+The macro reads the leaves' GDS into one Magic session. The kit's PNP cell in the core is drawn
+on a finer grid, and reading it rescales Magic's internal units, so coordinates that assumed
+200 units a micron landed at half their place. layout/hulref.tcl takes its unit from `cif scale
+out` after every GDS is read.
+
+Script procedures named like Magic commands
+-------------------------------------------
+The first macro script had its own procedures named port, route, size and edge. They replaced
+Magic's commands of the same names, and `port make` then failed while the pins were labelled.
+The procedures were renamed (pin_at, run, leaf_size, side_of).
+
+Phase generator's ground through the substrate
+----------------------------------------------
+The macro first tapped the phase generator's vss at a fixed point read from the outline of its
+merged met1, which missed the vss bar by 1.6 um. Netgen still matched the macro, because the
+substrate joins every vss, and macro_function passed, but signoff's LVS found the Schmitt
+trigger's feedback PMOS with its drain on a vss reached only through the well and the
+substrate. Both supply bars of the phase generator are now tapped at their own port labels.
+
+Supply drops on metal 3
+-----------------------
+The via2 cuts of the supply drops sat 0.9 um either side of the strap's middle, past the end of
+a 1 um met3 run, which broke met3 spacing and minimum area in both decks. Each drop's met3 now
+covers the strap's whole height.
+
+Edge pins past the boundary
+---------------------------
+The right-edge wires and the trim pins ran 0.2 um past the macro's edge, so their LEF pins lay
+outside the macro's SIZE. They now stop half a wire width inside the edge.

@@ -12,10 +12,10 @@ any duty from 25 to 75 % in place of a 200 kHz clock of 50 +/- 0.5 %.
 Every block is SPICE on g5v0d10v5 MOS, pnp_05v5_W0p68L0p68, res_high_po and cap_mim_m3_1, one
 leaf a file in cells/. cells/hulref_trim.spice is typed out by hulref/gen_trim.py. The unit
 resistor strings of cells/hulref_core.spice were first typed out by a short script that is not
-kept, and the file has been edited by hand since. The other leaves are hand-written. Five leaves
-are drawn, each by its own Magic script in layout/: hulref_core, hulref_ota, hulref_buffer,
-hulref_range and hulref_trim. Every row of the sign-off simulates their extractions
-(capacitance only) with hulref_bias, hulref_startup and hulref_phase as schematics.
+kept, and the file has been edited by hand since. The other leaves are hand-written. Every
+leaf is drawn by its own Magic script in layout/, and layout/hulref.tcl assembles them into the
+macro with its LEF. Every row of the sign-off simulates the leaves' extractions (capacitance
+only), and the macro's own row simulates the whole macro extracted flat with its wiring.
 model/hulref.sv is a real-number SystemVerilog model of VREF for the chip's mixed-signal
 simulations, fitted to the transistors at each corner, and doc/datasheet.rst is the datasheet.
 
@@ -93,12 +93,13 @@ the range. The same code serves both ranges, since the buffer doubles the same V
 
 ## Layout
 
-Each drawn leaf is one Magic script, layout/hulref_LEAF.tcl, that places the kit's device
-generators (`magic::gencell sky130::...`) and draws the wiring with boxes, paint and vias.
-layout/draw.tcl holds the few helpers they share (rectangles, vias, placing a generated device
-or a transistor by its diffusion centre, pin labels). The core's track assignment is the only
-automatic wiring. Every port is labelled on metal in the leaf's top cell, and so is every inner
-net that a bench sets or probes (xota.out and xota.rf1 to rf9 for the chop bench's .ic).
+Each leaf is one Magic script, layout/hulref_LEAF.tcl, that places the kit's device generators
+(`magic::gencell sky130::...`) and draws the wiring with boxes, paint and vias. layout/draw.tcl
+holds the few helpers they share (rectangles, vias, placing a generated device or a transistor
+by its diffusion centre, pin labels). The core's track assignment is the only automatic wiring.
+Every port is labelled on metal in the leaf's top cell, and so is every inner net that a bench
+sets or probes (xota.out and xota.rf1 to rf9 for the chop bench's .ic, xstart.kick for the trim
+bench's start-up check).
 
 | leaf | what is matched and how | size (um) | area (um2) |
 |---|---|---|---|
@@ -107,30 +108,30 @@ net that a bench sets or probes (xota.out and xota.rf1 to rf9 for the chop bench
 | hulref_buffer | input pair as an ABBA quad of its W=10 halves in one n-well on tail; mirror pair side by side; Cc1 and Cc2 as MIM arrays | 120.28 x 103.30 | 12,425 |
 | hulref_range | the two 41-unit halves of the divider interdigitated unit by unit, a dummy at each end, feedback select beside mid | 215.43 x 33.56 | 7,230 |
 | hulref_trim | the 31 segments in one row in code order with a dummy at each end, taps taken at the contact heads, the switch tree below | 223.34 x 46.31 | 10,343 |
+| hulref_bias | the pass device and its three copies side by side, each in its own well tied to its source, with their 22 degeneration units (0.35 x 54) in one row with a dummy at each end; the 1.41 x 240 strings of the vbn, vbnc and vbpc diodes in one row with end dummies; diodes, bias mirrors and power-down switches in two rows | 128.26 x 249.78 | 32,037 |
+| hulref_startup | an NMOS row (sense mirror, kick clamp, inverters, kick device) under a PMOS row with the four series pull-ups as one four-finger device | 129.31 x 16.30 | 2,108 |
+| hulref_phase | four tiers of guarded MOS rows on met2 channels; the Schmitt trigger with the divider beside it; the two NAND, split and driver paths, the two delay chains and the output chopper's delays drawn as mirror images about one axis, with sw and swb drivers mirrored and f1, f2 and q, qb swapping tracks so that their wires match | 105.30 x 68.60 | 7,224 |
 
-The areas are the layouts' bounding boxes as signoff measures them. hulref_bias, hulref_startup
-and hulref_phase are not drawn yet, and the datasheet estimates the whole IP at about
-0.11 mm2 (doc/datasheet.rst, Area).
+The areas are the layouts' bounding boxes as signoff measures them. The bias is as tall as its
+240 um strings, which leaves about 78 x 138 um of it empty above its transistors, so folding
+those strings is where the macro would shrink first.
 
-Each drawn leaf has its own analog configuration, signoff/hulref_LEAF.toml, which brings the
-other seven leaves in as schematics and holds the leaf to zero DRC errors (KLayout's deck and
-Magic's full rules), an LVS match and one row of its own at the three corners: core_vtrim_code16,
-ota_core_loop_pm, buffer_drawn_loop_pm (both ranges), range_function_2v4 and trim_drawn_step.
-The planted layout fault (one Q2 emitter tied to the dummies) must be caught by the core's LVS.
-`make layout` writes every drawn leaf's GDS to build/layout, and `make layout-plot` the pictures
-of the core and the amplifier below.
-
-![hulref_core layout](doc/hulref_core_layout.png)
-
-![hulref_ota layout](doc/hulref_ota_layout.png)
+Each leaf has its own analog configuration, signoff/hulref_LEAF.toml, which brings the other
+seven leaves in as schematics and holds the leaf to zero DRC errors (KLayout's deck and Magic's
+full rules), an LVS match and one row of its own at the three corners: core_vtrim_code16,
+ota_core_loop_pm, buffer_drawn_loop_pm (both ranges), range_function_2v4, trim_drawn_step,
+bias_psrr_1khz (both ranges), startup_drawn and phase_drawn_margin. The planted layout fault
+(one Q2 emitter tied to the dummies) must be caught by the core's LVS.
 
 The macro, layout/hulref.tcl, reads the eight leaves' GDS, places them by their bounding boxes
 and draws every net between them on met2 and met3, with vdd and vss straps across the whole
-width and up its height. It is 396.40 x 476.71 um (188,968 um2). The start-up stands on its side
-beside the bias, so that sense and the amplifier's gate line stay short, and the phase generator
-is turned half round under the strap band, its clock inputs facing the right edge and away from
-the core's input pair. signoff/hulref_top.toml extracts it flat and holds its DRC, LVS, LEF and
-macro_function (0.24 % worst, fast_hot, 1.2 V range). `make layout-plot` draws it as well.
+width and up its height. It is 396.40 x 476.71 um (188,968 um2, 0.189 mm2). The start-up
+stands on its side beside the bias, so that sense and the amplifier's gate line stay short, and
+the phase generator is turned half round under the strap band, its clock inputs facing the
+right edge and away from the core's input pair. signoff/hulref_top.toml lists the macro alone,
+so that its extraction is the whole circuit flat with the wiring between the leaves, and holds
+it to zero DRC errors, an LVS match against the top level and its leaves, its LEF and the row
+macro_function in both ranges at the three corners. The pins are on the macro's edge:
 
 | pin | edge | metal |
 |---|---|---|
@@ -138,7 +139,14 @@ macro_function (0.24 % worst, fast_hot, 1.2 V range). `make layout-plot` draws i
 | trim0 to trim4, vref | bottom | met3 |
 | en, range_sel, clk, clkdiv | right | met2 |
 
+`make layout` writes every leaf's GDS, then the macro's GDS and its LEF (Magic's `lef write`),
+to build/layout, and `make layout-plot` draws the core, the amplifier and the macro below.
+
 ![hulref macro layout](doc/hulref_layout.png)
+
+![hulref_core layout](doc/hulref_core_layout.png)
+
+![hulref_ota layout](doc/hulref_ota_layout.png)
 
 ## Results
 
