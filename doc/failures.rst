@@ -406,9 +406,9 @@ The row is met, with little margin at slow_cold.
 Grid of the merged leaves
 -------------------------
 The macro reads the leaves' GDS into one Magic session. The kit's PNP cell in the core is drawn
-on a finer grid, and reading it rescales Magic's internal units, so coordinates that assumed
-200 units a micron landed at half their place. layout/hulref.tcl takes its unit from `cif scale
-out` after every GDS is read.
+on a finer grid, and reading it rescales Magic's internal units, so the drawing helpers' fixed
+200 units a micron no longer held. layout/hulref.tcl takes its unit from `cif scale out` after
+every GDS is read.
 
 Script procedures named like Magic commands
 -------------------------------------------
