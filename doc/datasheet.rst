@@ -10,56 +10,77 @@ residual and a ripple. A 5-bit tap on the PTAT resistor is set once per part fro
 measurement at 27 C, and a two-stage buffer copies the tap (1.2 V range) or doubles it (2.4 V
 range).
 
-Every figure below comes from ngspice on the kit's transistor models. Five leaves (hulref_core,
-hulref_ota, hulref_buffer, hulref_range and hulref_trim) are drawn and simulated as extracted
-from their layouts (capacitance only), and hulref_bias, hulref_startup and hulref_phase as
-schematics with estimated wire loads. Each run in the table of runs below names the view it
-used. The model rows compare the real-number model with the same circuit.
+Every figure below comes from ngspice on the kit's transistor models. All eight leaves are
+drawn, and CI simulates them as extracted from their layouts (capacitance only), and the row
+macro_function the whole macro extracted flat with the wiring between the leaves. Some runs
+were made before the last leaves were drawn, and each run in the table of runs below names the
+view it used. The model rows compare the real-number model with the same circuit.
 
 Pins
 ----
 
+The pins sit on the macro's edge as its LEF gives them (build/layout/hulref.lef, written by
+``make layout``), with the origin at the macro's lower-left corner.
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 20 50
+   :widths: 14 10 16 34 16 10
 
    * - pin
      - direction
      - domain
      - description
+     - edge and place (um)
+     - metal
    * - vdd
      - supply
      - 3.0 to 3.6 V
      - supply
+     - left, y 211.63 to 214.63
+     - met2
    * - vss
      - supply
      - 0 V
      - ground and substrate
+     - left, y 207.13 to 210.13
+     - met2
    * - clk
      - input
      - vdd, 200 or 400 kHz
      - chopper clock: 200 kHz at a duty of 50 +/- 0.5 % with clkdiv low, or 400 kHz at a duty
        of 25 to 75 % with clkdiv high
+     - right, y 142.53 to 142.93
+     - met2
    * - en
      - input
      - vdd, static
      - high is on, low powers hulref down and pulls vref to vss
+     - right, y 82.50 to 82.90
+     - met2
    * - clkdiv
      - input
      - vdd, static
      - high divides clk by two ahead of the phase generator
+     - right, y 143.13 to 143.53
+     - met2
    * - trim0 to trim4
      - input
      - vdd, static
      - trim code, trim0 is the LSB, code 16 is the centre
+     - bottom, 0.4 wide from x 161.495, 164.495, 167.495, 170.495 and 173.495
+     - met3
    * - range_sel
      - input
      - vdd, static
      - low selects 1.2 V, high selects 2.4 V
+     - right, y 81.70 to 82.10
+     - met2
    * - vref
      - output
      - 1.2 or 2.4 V
      - buffered reference, up to 100 pF, no DC load
+     - bottom, x 249.84 to 251.84
+     - met3
 
 The trim, range, en and clkdiv pins are static CMOS levels at vdd or vss. The trim and range
 pins were simulated only as static levels, never while changing. en was simulated while
@@ -433,8 +454,8 @@ The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 
    * - CI
      - ``signoff run`` of each configuration in signoff/, as .ci/run makes it on a clean clone
        (the README's Results table, which gives each worst figure with its place)
-     - core, amplifier, buffer, range divider and trim string extracted, bias, start-up and
-       phase generator schematic
+     - every leaf extracted, each leaf's own configuration with the other leaves schematic,
+       and signoff/hulref_top.toml on the whole macro extracted flat
    * - K
      - ``signoff sim signoff/hulref.toml func psrr iq noise codes coreloop bufloop --samples 0 -j 2``
      - extracted core, other leaves schematic
@@ -466,7 +487,7 @@ The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 
 
 Runs K, H, T, P, M and C were made before the power-down and clock-divider modes were added,
 and they, D and X with only the core drawn. Every figure that CI gives now comes from CI, which
-simulates five drawn leaves. The typical output error (T) and coefficient (P) are the trim
+simulates every leaf drawn. The typical output error (T) and coefficient (P) are the trim
 bench's own figures at tt, which CI also gives for the coefficient: 15.03 ppm/C in both.
 Figures under mismatch come from this revision's CI alone, since the extracted leaves changed
 the mismatch draws.
@@ -779,72 +800,66 @@ selector's) are left out of the groups, and together they change the total by le
 Area
 ----
 
-Five leaves are drawn, and their areas are the bounding boxes of their layouts as signoff
-measures them. The bias, start-up and phase generator are not drawn yet, and ``python3 -m
-hulref.area`` estimates them from their device areas (W x L of every MOS, the body W x L of every
-res_high_po, W x L of every MIM capacitor) times the factor of the drawn leaves, which is their
-drawn area over their own device area, 90,469 / 33,470 = 2.70.
+hulref is one macro of 396.40 x 476.71 um (188,968 um2, 0.189 mm2), which holds the eight drawn
+leaves, the wiring between them and the vdd and vss straps. Every area below is the bounding
+box of a layout as signoff measures it (area_um2 in the LVS check of each leaf's configuration
+and of signoff/hulref_top.toml). The device area, from ``python3 -m hulref.area``, is W x L of
+every MOS, the body W x L of every res_high_po and W x L of every MIM capacitor.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 16 16 28
+   :widths: 24 22 18 18
 
    * - block
      - size (um)
      - area (um2)
      - device area (um2)
-     - source
    * - hulref_core
      - 160.21 x 70.56
      - 11,304
      - 3,131
-     - drawn
    * - hulref_ota
      - 196.92 x 249.68
      - 49,167
      - 19,559
-     - drawn
    * - hulref_buffer
      - 120.28 x 103.30
      - 12,425
      - 7,088
-     - drawn
    * - hulref_range
      - 215.43 x 33.56
      - 7,230
      - 2,787
-     - drawn
    * - hulref_trim
      - 223.34 x 46.31
      - 10,343
      - 905
-     - drawn
    * - hulref_bias
-     -
-     - 18,207
+     - 128.26 x 249.78
+     - 32,037
      - 6,736
-     - estimate
-   * - hulref_phase
-     -
-     - 532
-     - 197
-     - estimate
    * - hulref_startup
-     -
-     - 173
+     - 129.31 x 16.30
+     - 2,108
      - 64
-     - estimate
-   * - all
+   * - hulref_phase
+     - 105.30 x 68.60
+     - 7,224
+     - 197
+   * - eight leaves
      -
-     - 109,383
+     - 131,837
      - 40,468
+   * - macro (hulref)
+     - 396.40 x 476.71
+     - 188,968
      -
 
-The whole IP is about 109,000 um2 (0.11 mm2) before the leaves are placed and wired together.
-The amplifier's two rows of 245 um degeneration resistors set its height, and its MIM capacitors
-(Cc and Cf, 7,386 um2) take a third of its area. The trim string is the loosest of the drawn
-leaves, at 11 times its device area, because its 33 segments sit at a 6.5 um pitch above a
-selector tree spread to the same width.
+The leaves fill 70 % of the macro. The amplifier's two rows of 245 um degeneration resistors
+set its height, and its MIM capacitors (Cc and Cf, 7,386 um2) take a third of its area. The
+bias is as tall as its own 240 um strings, with about 78 x 138 um of it empty above its
+transistors, and the trim string is the loosest leaf, at 11 times its device area, because its
+33 segments sit at a 6.5 um pitch above a selector tree spread to the same width.
 
 Model
 -----
