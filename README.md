@@ -244,9 +244,9 @@ doc/datasheet.rst, Clock). `make characterise` runs the clock stop, the DC load,
 step and a restart after a supply dip at the three corners (doc/characterisation.rst, SIGNOFF
 PASS on its own rows before the modes were added), `make model-sweep` runs the fitted model over
 every code, temperature and supply (doc/model_sweep.rst), and `make plots` makes the datasheet's
-curves. The sweeps now simulate the five drawn leaves extracted, as CI does, except `make
-plots`, whose noise split groups the amplifier's sources by their schematic names and which keeps
-only the core drawn. None of these targets was rerun after the four leaves were drawn.
+curves. The sweeps now simulate every leaf extracted, as CI does, except `make plots`, whose
+noise split groups the amplifier's sources by their schematic names and which keeps only the
+core drawn. None of these targets was rerun after the last seven leaves were drawn.
 
 ## CPU time
 
