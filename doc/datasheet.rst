@@ -183,11 +183,11 @@ table of runs below.
    * - output error after one trim at 27 C
      - both ranges, 3.0 to 3.6 V, -40 to 85 C, 24 mismatch samples
      -
-     - 0.259 / 0.263
-     - 0.554
+     - 0.256 / 0.263
+     - 0.551
      - %
      - at most 1
-     - 0.446
+     - 0.449
      - CI, T
    * - box-method coefficient after trim
      - tt, 1.2 V range, -40 to 85 C
@@ -202,55 +202,55 @@ table of runs below.
      - tt, 1.2 V range, 24 samples
      -
      -
-     - 38.3
+     - 36.1
      - ppm/C
      - at most 60
-     - 21.7
+     - 23.9
      - CI
    * - VREF error at code 16, chopped, untrimmed
      - both ranges, every corner
-     - -0.186
-     - 0.030 / 0.027
-     - 0.246
+     - -0.188
+     - 0.017 / 0.024
+     - 0.245
      - %
      - -2 to 2 (tt -1 to 1)
      - 1.75
      - CI
    * - residual offset at VREF, chopped, 3 sigma
      - tt, 1.2 V range, 16 samples
-     - -0.662
+     - -0.621
      -
      -
      - mV
      - -1 to 1
-     - 0.338
+     - 0.379
      - CI
    * - residual offset at VREF, chopped, worst sample
      - tt, 1.2 V range, 16 samples
-     - -0.386
+     - -0.371
      -
      -
      - mV
      - -1 to 1
-     - 0.614
+     - 0.629
      - CI
    * - residual offset at VREF, chopped, corners
      - 1.2 V range, no mismatch
-     - -0.110
-     - -0.079
+     - -0.118
+     - -0.085
      -
      - mV
      - -1 to 1
-     - 0.890
+     - 0.882
      - CI
    * - unchopped offset at VREF, 3 sigma (stretch)
      - tt, 1.2 V range, 16 samples
      -
      -
-     - 27.1
+     - 26.8
      - mV
      - -1 to 1
-     - -26.1
+     - -25.8
      - CI
    * - residual offset at clk duty 49.5 and 50.5 %
      - tt, 1.2 V range, 4 samples
@@ -273,34 +273,34 @@ table of runs below.
    * - chopper phase asymmetry, clkdiv high, clk duty 30 and 70 % at 400 kHz
      - every corner
      -
-     - 0.0032
-     - 0.0077
+     - 0.0372
+     - 0.0494
      - % of period
      - at most 0.05
-     - 0.042
+     - 0.0006
      - CI
    * - ripple at VREF, peak to peak
      - both ranges, 100 pF, 16 samples
      -
-     - 0.0031 / 0.0019
-     - 0.0225
+     - 0.0036 / 0.0022
+     - 0.0221
      - % of VREF
      - at most 0.15
-     - 0.127
+     - 0.128
      - CI
    * - supply rejection at 1 kHz
      - both ranges
-     - 52.2
-     - 59.8 / 53.8
-     - 61.2
+     - 52.1
+     - 59.7 / 53.7
+     - 61.0
      - dB
      - at least 45
-     - 7.19
+     - 7.07
      - CI
    * - start-up to 0.1 % of final average
      - ramps of 10 us and 1 ms, both ranges
      -
-     - 0.211 / 0.068
+     - 0.209 / 0.066
      - 0.249
      - ms
      - at most 1
@@ -309,26 +309,26 @@ table of runs below.
    * - supply current
      - tt, 3.3 V, no DC load
      -
-     - 69.7 / 67.5
+     - 70.1 / 67.9
      -
      - uA
      - at most 120
-     - 50.3
+     - 49.9
      - CI
    * - supply current, en low
      - every clock case, 1.2 V range
      - 0.0008
-     - 0.0010
-     - 0.0075
+     - 0.0011
+     - 0.0076
      - uA
      - at most 0.1
-     - 0.0925
+     - 0.0924
      - CI
    * - VREF 50 us after en falls
      - both ranges
      - 0.004
      - 0.009 / 0.005
-     - 0.011
+     - 0.012
      - mV
      - at most 10
      - 9.99
@@ -346,28 +346,28 @@ table of runs below.
      - both ranges
      - 0.205
      - 0.229 / 0.230
-     - 0.271
+     - 0.270
      - ms
      - at most 1
-     - 0.729
+     - 0.730
      - CI
    * - wake-up after en drops for 10 us during a start-up
      - 1.2 V range, from the last rise
-     - 0.183
-     - 0.216
-     - 0.256
+     - 0.184
+     - 0.215
+     - 0.257
      - ms
      - at most 1
-     - 0.744
+     - 0.743
      - CI
    * - output noise 10 Hz to 100 kHz, estimate (stretch)
      - 1.2 V range, static phases
      - 69.6
-     - 81.9
-     - 93.6
+     - 81.8
+     - 93.5
      - uVrms
      - at most 50
-     - -43.6
+     - -43.5
      - CI
    * - trim step
      - every corner
@@ -389,21 +389,21 @@ table of runs below.
      - CI
    * - core loop phase margin
      - both static phases
-     - 80.7
-     - 80.7
-     - 81.0
+     - 80.8
+     - 80.8
+     - 81.1
      - deg
      - at least 45
-     - 35.7
+     - 35.8
      - CI
    * - core loop gain margin
      - both static phases
-     - 37.5
-     - 37.6
-     - 38.0
+     - 38.6
+     - 38.7
+     - 39.2
      - dB
      - at least 10
-     - 27.5
+     - 28.6
      - CI
    * - buffer phase margin, 100 pF
      - both ranges
@@ -417,7 +417,7 @@ table of runs below.
    * - buffer gain margin, 100 pF
      - both ranges
      - 18.9
-     - 32.8 / 19.9
+     - 32.9 / 19.9
      - 33.0
      - dB
      - at least 10
@@ -426,17 +426,17 @@ table of runs below.
    * - model against transistors on VREF, largest difference
      - -40, 27 and 85 C, 3.0 and 3.6 V, codes 0, 16 and 31
      -
-     - 1.02 / 2.07
-     - 1.54 / 3.10
+     - 0.99 / 2.01
+     - 1.49 / 3.00
      - mV
      - at most 2 / 4
-     - 0.46 / 0.90
+     - 0.51 / 1.00
      - CI
 
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
 except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
 typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
-temperature). The worst ripple, 0.0226 %, is 0.54 mV in the 2.4 V range, against 3.6 mV
+temperature). The worst ripple, 0.0221 %, is 0.53 mV in the 2.4 V range, against 3.6 mV
 allowed. The worst start-up is at slow_cold with the 10 us ramp in the 1.2 V range. The two
 stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
 Noise and Clock.
@@ -541,16 +541,17 @@ hulref takes its chopper clock in one of two modes, chosen by the static pin clk
    * - high
      - 400 kHz, duty 25 to 75 %
      - 200 kHz
-     - none beyond the phase asymmetry of the divider and drivers, at most 0.0057 % of the
-       period (CI, row clkdiv_phase_asymmetry, at 30 and 70 % duty)
+     - none beyond the phase asymmetry of the divider and drivers, at most 0.0494 % of the
+       period with the phase generator drawn (CI, row clkdiv_phase_asymmetry, at 30 and 70 %
+       duty, slow_cold)
 
 With clkdiv low the phases follow the level of clk, so a duty D moves the chopped VREF by about
 (2D - 1) times the unchopped offset at VREF. At the 3-sigma unchopped offset of 27.4 mV that
 is about 0.27 mV at 49.5 or 50.5 %. With clkdiv high a toggle flip-flop on clk's rising edge
 takes the place of the clock right after the input Schmitt trigger, so each chopper phase lasts
 one clk period whatever the duty, and the non-overlap gap and the output chopper's crossing
-inside it are those of the normal mode (CI: clkdiv_phase_overlap at most 0.043 ns,
-clkdiv_phase_margin at least 14.7 ns, against 3 and 5 ns). The flip-flop is cleared while en
+inside it are those of the normal mode (CI: clkdiv_phase_overlap at most 0.134 ns,
+clkdiv_phase_margin at least 18.1 ns, against 3 and 5 ns). The flip-flop is cleared while en
 or clkdiv is low, so the first chopper phase after clkdiv rises is the clk-low one. clkdiv
 should be changed only while en is low or clk is low, since a change while clk is high can
 shorten one chopper phase. That case was not simulated.
@@ -681,8 +682,8 @@ are held low, and an NMOS switch pulls vref to vss, so the ADC never sees a floa
      - limit
    * - supply current with en low, worst clock case (uA)
      - 0.0011
-     - 0.0009
-     - 0.0075
+     - 0.0008
+     - 0.0076
      - 0.1
    * - VREF 50 us after en falls, 1.2 V / 2.4 V range (mV)
      - 0.009 / 0.005
@@ -691,13 +692,13 @@ are held low, and an NMOS switch pulls vref to vss, so the ADC never sees a floa
      - 10
    * - from en rising to VREF within 0.1 % of its final average (ms)
      - 0.230
-     - 0.271
-     - 0.205
+     - 0.270
+     - 0.206
      - 1
    * - the same after en drops for 10 us during a start-up (ms)
-     - 0.216
-     - 0.256
-     - 0.183
+     - 0.215
+     - 0.257
+     - 0.184
      - 1
 
 All figures are from CI (rows pd_current, pd_vref, wake and wake_restart). The current is the
@@ -715,13 +716,13 @@ Noise
 The noise figures are estimates from ngspice's .noise in each static phase, since ngspice has
 no periodic noise analysis. They cannot show the chopper, which moves the flicker noise of the
 devices between the choppers up to 200 kHz, where the ripple filter and the loop attenuate it.
-Over the corners the estimate is 69.6 to 93.6 uVrms from 10 Hz to 100 kHz in the 1.2 V range
+Over the corners the estimate is 69.6 to 93.5 uVrms from 10 Hz to 100 kHz in the 1.2 V range
 (CI), against the stretch limit of 50 uVrms.
 
 To see how much of it the chopper takes away, benches/plot_noise.sp prints every device's
 contribution in both static phases at tt (run P, bench plot_noise), and hulref/plot_noise.py
 adds them up by block, in power, averaged over the phases. The total is 83.3 uVrms, with only
-the core drawn, against 81.9 uVrms in CI with the five leaves drawn.
+the core drawn, against 81.8 uVrms in CI with every leaf drawn.
 
 .. list-table::
    :header-rows: 1
@@ -876,8 +877,8 @@ its value once the wake-up time has passed (0.212 ms, the wake bench at tt). Wit
 the ripple follows a toggle of clk's rising edges, cleared while en is low. The defaults are
 the tt fit. The residual (-0.15 mV at VREF) is the mean of 16 mismatch samples at tt in the CI
 run with only the core drawn, and the ripple (0.0046 % peak to peak) is the worst corner without
-mismatch in the same run. This revision's CI, with five leaves drawn, gives -0.08 mV and
-0.0035 %, and the defaults were not refitted. The
+mismatch in the same run. This revision's CI, with every leaf drawn, gives -0.11 mV and
+0.0043 %, and the defaults were not refitted. The
 model's testbench checks the divided clock at 30 % duty, the
 power-down, the cleared divider and the wake-up delay after the comparison points, and stops
 the model bench with an error if any of them is wrong.
@@ -885,8 +886,8 @@ the model bench with an error if any of them is wrong.
 The model bench fits the parameters at each corner from static-phase operating points of the
 whole circuit and of the buffer with its range divider, runs the model in Icarus at -40, 27 and
 85 C, 3.0 and 3.6 V, codes 0, 16 and 31 in both ranges, and compares vref_static with the
-transistors' static phases averaged. The largest difference is 1.54 mV in the 1.2 V range and
-3.10 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (CI). The model does
+transistors' static phases averaged. The largest difference is 1.49 mV in the 1.2 V range and
+3.00 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (CI). The model does
 not follow the loss of amplifier gain at 85 C and 3.0 V, where VREF moves by 1.5 to 2.7 mV/V
 with the supply against 0.12 to 0.16 mV/V at 27 C, because k_vdd is fitted at 27 C.
 ``make model-sweep`` runs the fitted model over every code, -40 to 85 C in 5 C steps, three

@@ -64,8 +64,8 @@ diagram.
 hulref has no synthesised logic. The non-overlap generator hulref_phase is transistors like
 every other leaf, so the project has no OpenROAD flow, no logic bench and no logic fault.
 
-hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 20 to 40 ns between
-them over the corners and crossings, from the phase bench in CI and `make crossings`) and the
+hulref_phase makes the input chopper's phases ph1 and ph2 (with a gap of 41 to 43 ns between
+them over the corners, from the phase bench in CI on the drawn phase generator) and the
 output chopper's drive sw and swb, which cross in the middle of each gap. With clkdiv low the
 phases follow the level of clk, so a clk duty D moves the chopped VREF by about (2D - 1) times
 the unchopped offset at VREF, which at the ends of the stated duty is 1 % of it. With clkdiv
@@ -151,76 +151,85 @@ to build/layout, and `make layout-plot` draws the core, the amplifier and the ma
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration in signoff/ that .ci/run
-made on a clean clone, with the circuit as committed here: hulref_core, hulref_ota,
-hulref_buffer, hulref_range and hulref_trim extracted from their layouts (capacitance only), and
-hulref_bias, hulref_startup and hulref_phase as schematics. Worst is the figure furthest towards
-its limit over the corners, ranges and mismatch samples that the row asks for, and the margin is
-its distance from the nearer limit. model_k_range_2v4 and the rows from phase_overlap to
-clkdiv_phase_margin are the project's own, and the last five rows are the drawn leaves' own rows
-in signoff/hulref_LEAF.toml, each with the other leaves as schematics.
+made on a clean clone, with the circuit as committed here: every leaf extracted from its layout
+(capacitance only) in signoff/hulref.toml, each leaf's own configuration with the other leaves
+as schematics, and the whole macro extracted flat in signoff/hulref_top.toml. Worst is the
+figure furthest towards its limit over the corners, ranges and mismatch samples that the row
+asks for, and the margin is its distance from the nearer limit. model_k_range_2v4 and the rows
+from phase_overlap to clkdiv_phase_margin are the project's own, the eight rows after them are
+the leaves' own rows in signoff/hulref_LEAF.toml, and the last is the macro's.
 
 | row | worst | limit | margin | unit | where | status |
 |---|---|---|---|---|---|---|
-| vref_error_trimmed | 0.554 | at most 1 | 0.446 | % | slow_cold range_sel=1 sample 1 | met |
+| vref_error_trimmed | 0.5509 | at most 1 | 0.449 | % | slow_cold range_sel=1 sample 14 | met |
 | tc_box | 15.03 | at most 40 | 25 | ppm/C | tt range_sel=0 | met |
-| tc_box_mismatch (stretch) | 38.31 | at most 60 | 21.7 | ppm/C | tt range_sel=0 sample 14 | met |
-| offset_chopped_3sigma | -0.6622 | -1 to 1 | 0.338 | mV | tt range_sel=0, 3sigma of 16 samples | met |
-| offset_chopped_samples | -0.3861 | -1 to 1 | 0.614 | mV | tt range_sel=0 sample 8 | met |
-| offset_chopped_corners | -0.1095 | -1 to 1 | 0.89 | mV | fast_hot range_sel=0 | met |
-| offset_unchopped_3sigma (stretch) | -27.13 | -1 to 1 | -26.1 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
-| ripple | 0.02255 | at most 0.15 | 0.127 | % of VREF p-p | tt range_sel=1 sample 15 | met |
-| ripple_corners | 0.003487 | at most 0.15 | 0.147 | % of VREF p-p | fast_hot range_sel=0 | met |
-| psrr_1khz | 52.19 | at least 45 | 7.19 | dB | slow_cold range_sel=1 | met |
-| startup | 0.2491 | at most 1 | 0.751 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
-| supply_current | 69.66 | at most 120 | 50.3 | uA | tt range_sel=0 | met |
-| noise (stretch) | 93.6 | at most 50 | -43.6 | uVrms | fast_hot range_sel=0 | missed, printed |
+| tc_box_mismatch (stretch) | 36.14 | at most 60 | 23.9 | ppm/C | tt range_sel=0 sample 20 | met |
+| offset_chopped_3sigma | -0.621 | -1 to 1 | 0.379 | mV | tt range_sel=0, 3sigma of 16 samples | met |
+| offset_chopped_samples | -0.3712 | -1 to 1 | 0.629 | mV | tt range_sel=0 sample 8 | met |
+| offset_chopped_corners | -0.1182 | -1 to 1 | 0.882 | mV | fast_hot range_sel=0 | met |
+| offset_unchopped_3sigma (stretch) | -26.84 | -1 to 1 | -25.8 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
+| ripple | 0.02211 | at most 0.15 | 0.128 | % of VREF p-p | tt range_sel=1 sample 15 | met |
+| ripple_corners | 0.004328 | at most 0.15 | 0.146 | % of VREF p-p | fast_hot range_sel=0 | met |
+| psrr_1khz | 52.07 | at least 45 | 7.07 | dB | slow_cold range_sel=1 | met |
+| startup | 0.2487 | at most 1 | 0.751 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
+| supply_current | 70.07 | at most 120 | 49.9 | uA | tt range_sel=0 | met |
+| noise (stretch) | 93.54 | at most 50 | -43.5 | uVrms | fast_hot range_sel=0 | missed, printed |
 | trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 | trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
 | trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
-| model_vref_1v2 | 1.538 | at most 2 | 0.462 | mV | fast_hot | met |
-| model_vref_2v4 | 3.102 | at most 4 | 0.898 | mV | fast_hot | met |
-| function_typical | 0.02983 | -1 to 1 | 0.97 | % | tt range_sel=0 | met |
-| function | 0.2459 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
-| core_loop_pm | 80.66 | at least 45 | 35.7 | deg | tt | met |
-| core_loop_gm | 37.5 | at least 10 | 27.5 | dB | fast_hot | met |
-| buffer_loop_pm | 59.36 | at least 45 | 14.4 | deg | fast_hot range_sel=1 | met |
+| model_vref_1v2 | 1.488 | at most 2 | 0.512 | mV | fast_hot | met |
+| model_vref_2v4 | 3.001 | at most 4 | 0.999 | mV | fast_hot | met |
+| function_typical | 0.02392 | -1 to 1 | 0.976 | % | tt range_sel=1 | met |
+| function | 0.2451 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
+| core_loop_pm | 80.76 | at least 45 | 35.8 | deg | tt | met |
+| core_loop_gm | 38.61 | at least 10 | 28.6 | dB | fast_hot | met |
+| buffer_loop_pm | 59.35 | at least 45 | 14.4 | deg | fast_hot range_sel=1 | met |
 | buffer_loop_gm | 18.87 | at least 10 | 8.87 | dB | fast_hot range_sel=1 | met |
 | model_k_range_2v4 | 1.9999 | 1.99 to 2.01 | 0.00988 | V/V | fast_hot | met |
-| phase_overlap | 0.035 | at most 3 | 2.96 | ns | fast_hot | met |
-| phase_margin | 14.68 | at least 5 | 9.68 | ns | fast_hot | met |
-| sink_drain_slow_cold | 0.6523 | 0.61 to 0.99 | 0.0423 | V | slow_cold range_sel=0 | met |
-| sink_drain_fast_hot | 1.104 | 0.93 to 1.33 | 0.174 | V | fast_hot range_sel=0 | met |
-| startup_release | 0.0152 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 11 | met |
-| pd_current | 0.007539 | at most 0.1 | 0.0925 | uA | fast_hot clock=2 range_sel=0 | met |
-| pd_vref | 0.01148 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
+| phase_overlap | 0.135 | at most 3 | 2.87 | ns | slow_cold | met |
+| phase_margin | 18.14 | at least 5 | 13.1 | ns | slow_cold | met |
+| sink_drain_slow_cold | 0.6518 | 0.61 to 0.99 | 0.0418 | V | slow_cold range_sel=0 | met |
+| sink_drain_fast_hot | 1.103 | 0.93 to 1.33 | 0.173 | V | fast_hot range_sel=0 | met |
+| startup_release | 0.01538 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 19 | met |
+| pd_current | 0.007596 | at most 0.1 | 0.0924 | uA | fast_hot clock=2 range_sel=0 | met |
+| pd_vref | 0.0115 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
 | pd_switch_leakage | 15.13 | at most 1000 | 985 | pA | fast_hot clock=0 range_sel=1 | met |
-| wake | 0.2714 | at most 1 | 0.729 | ms | slow_cold range_sel=1 restart=0 | met |
-| wake_restart | 0.2565 | at most 1 | 0.744 | ms | slow_cold range_sel=0 restart=1 | met |
-| clkdiv_phase_asymmetry | 0.0077 | at most 0.05 | 0.0423 | % | slow_cold | met |
-| clkdiv_phase_overlap | 0.035 | at most 3 | 2.96 | ns | fast_hot | met |
-| clkdiv_phase_margin | 14.6 | at least 5 | 9.6 | ns | fast_hot | met |
+| wake | 0.2702 | at most 1 | 0.73 | ms | slow_cold range_sel=1 restart=0 | met |
+| wake_restart | 0.2565 | at most 1 | 0.743 | ms | slow_cold range_sel=0 restart=1 | met |
+| clkdiv_phase_asymmetry | 0.04942 | at most 0.05 | 0.00058 | % | slow_cold | met |
+| clkdiv_phase_overlap | 0.134 | at most 3 | 2.87 | ns | slow_cold | met |
+| clkdiv_phase_margin | 18.14 | at least 5 | 13.1 | ns | slow_cold | met |
 | core_vtrim_code16 | 0.251 | -1 to 1 | 0.749 | % | fast_hot range_sel=0 | met |
-| ota_core_loop_pm | 80.75 | at least 45 | 35.8 | deg | tt | met |
-| buffer_drawn_loop_pm | 60.25 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
-| range_function_2v4 | 0.2412 | -2 to 2 | 1.76 | % | fast_hot range_sel=1 | met |
+| ota_core_loop_pm | 80.68 | at least 45 | 35.7 | deg | tt | met |
+| buffer_drawn_loop_pm | 60.24 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
+| range_function_2v4 | 0.242 | -2 to 2 | 1.76 | % | fast_hot range_sel=1 | met |
 | trim_drawn_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
+| bias_psrr_1khz | 53.26 | at least 45 | 8.26 | dB | slow_cold range_sel=1 | met |
+| startup_drawn | 0.236 | at most 1 | 0.764 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
+| phase_drawn_margin | 18.23 | at least 5 | 13.2 | ns | slow_cold | met |
+| macro_function | 0.2402 | -2 to 2 | 1.76 | % | fast_hot range_sel=0 | met |
+
 
 At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
 core loop crosses at 5.2 to 7.4 kHz over the corners, and the buffer loop at 271 to 462 kHz.
-The residual offset at VREF is 0.66 mV at 3 sigma over 16 samples (mean -0.08 mV, sigma
-0.19 mV), beside an unchopped offset of 27.1 mV at 3 sigma. The extracted leaves number their
-devices differently from the schematics, which moves the mismatch draws, so these 16 samples are
-not those of the revision with only the core drawn (0.79 mV, mean -0.15 mV, sigma 0.21 mV).
-Without mismatch the chopped residual moved from -0.050 to -0.079 mV at tt when the amplifier was
-drawn (doc/failures.rst, "Chopped offset from the output chopper's gate buses"). The model's
-largest difference from the transistors is at 85 C, 3.0 V and code 31 at every corner
-(doc/failures.rst, "Supply sensitivity at 85 C and 3.0 V").
+The residual offset at VREF is 0.62 mV at 3 sigma over 16 samples (mean -0.11 mV, sigma
+0.17 mV), beside an unchopped offset of 26.8 mV at 3 sigma, and -0.085 mV at tt without
+mismatch. Extraction numbers each drawn leaf's devices anew, which moves the mismatch draws, so
+these 16 samples are not those of the revision with five leaves drawn (0.66 mV, mean -0.08 mV,
+sigma 0.19 mV). The model's largest difference from the transistors is at 85 C, 3.0 V and
+code 31 at every corner (doc/failures.rst, "Supply sensitivity at 85 C and 3.0 V").
 
-With en low the supply current is at most 7.5 nA (fast_hot, every clock case), VREF is at most 11 uV
+In clkdiv mode the two chopper phases differ by at most 0.0494 % of the chopper period, at
+slow_cold, against 0.05 %. That is 2.5 ns of the 5 us period, and it comes from the drawn phase
+generator's wiring (0.0077 % with it as schematic; doc/failures.rst, "Divider phase asymmetry
+in the drawn phase generator"), so this row has almost no margin left. The macro's extraction
+carries 5.6 pF of wiring in all, 545 fF of it on the pass gate, and its output error at code 16
+is within 0.009 % (0.1 mV at 1.2 V) of the same figure with the leaves extracted apart.
+
+With en low the supply current is at most 7.6 nA (fast_hot, every clock case), VREF is at most 11 uV
 50 us after en falls, and each power-down switch leaks at most 15 pA at 85 C while en is high.
-From en rising, VREF is within 0.1 % of its final average after 0.205 to 0.271 ms, and after
-0.183 to 0.256 ms from the last rise when en drops for 10 us during a start-up. In clkdiv mode
-the two chopper phases differ by at most 0.0077 % of the chopper period.
+From en rising, VREF is within 0.1 % of its final average after 0.205 to 0.270 ms, and after
+0.184 to 0.257 ms from the last rise when en drops for 10 us during a start-up.
 
 Four planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
 make their row fail, and in the CI run above each did:
@@ -228,9 +237,9 @@ make their row fail, and in the CI run above each did:
 | fault | row | with the fault | without |
 |---|---|---|---|
 | trim bits reversed | trim_step | 5.91 % of RPTAT | 0.198 |
-| 2.4 V range feedback one unit up the divider, in the schematic and the drawn divider | function_typical | -2.35 % (2.4 V range) | +0.027 |
-| the same patch | model_k_range_2v4 | 1.9523 at every corner | 1.9999 |
-| start-up kick left enabled with en low | pd_current | 14.1 to 18.9 uA | 0.0075 |
+| 2.4 V range feedback one unit up the divider, in the schematic and the drawn divider | function_typical | -2.36 % (2.4 V range) | +0.024 |
+| the same patch | model_k_range_2v4 | 1.9522 at every corner | 1.9999 |
+| start-up kick left enabled with en low, in the schematic and the drawn start-up | pd_current | 14.1 to 18.9 uA | 0.0076 |
 
 The layout fault (one Q2 emitter on the dummies) must make LVS fail in signoff/hulref_core.toml,
 and it did.
@@ -252,41 +261,56 @@ core drawn. None of these targets was rerun after the last seven leaves were dra
 
 The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone of
 the committed circuit, with one single-threaded ngspice run a core and eight at a time, taken
-from the run folders' file times. DRC, LVS and extraction of the five drawn leaves and the
-layout fault's LVS took 41 s in all and are left out. The pass took 29.7 minutes of wall time on 8 cores and 210.6 CPU-minutes of
-simulation, against the 200 that this revision allows (signoff/pending, ci_cpu). The pass before
-it, on the same circuit without KLU in the func, codes, iq and phase decks, took 28.9 minutes and
-201.2 CPU-minutes, and KLU took 14 to 26 % off each run of those decks when they were timed side
-by side. Between the two passes the untouched chop and trim benches took 16 % and 8 % longer, so
-the file-time measure moves by about a tenth from one pass to the next on this machine. Drawing
-the leaves added about 6 CPU-minutes to chop, 7 to the start-up and 2 to trim in the earlier
-pass against the revision with only the core drawn (54.2, 27.5 and 63.2), and the wake bench
-now runs 450 us after en rises (doc/failures.rst, "Wake-up span with the drawn amplifier"). On
-a 2-core machine the same simulation needs about 105 minutes, and .ci/run about 108.
+from the run folders' file times. DRC, LVS, extraction and LEF of the eight leaves and the
+macro, and the layout fault's LVS, took about 100 s in all and are left out. The pass took
+35.6 minutes of wall time on 8 cores and 235.8 CPU-minutes of simulation, against the 200 that
+this revision allows (signoff/pending, ci_cpu). The pass with five leaves drawn took 210.6.
+Against that pass trim took 7 CPU-minutes more and the start-up bench 3 more, with the bias,
+start-up and phase generator now extracted in both, and the new leaves' own configurations and
+the macro's add 12.0. On a 2-core
+machine the same simulation needs about 118 minutes by this measure, and .ci/run about 121,
+which is over CI's 120 minutes. A run alone is about a tenth faster than in a pass of eight
+(a trim run took 28.5 s alone against 32 s on average in the pass), so a 2-core machine should
+come nearer 109 minutes, but with little margin.
+
+Two cuts were measured outside CI and not taken. A chop transient with its largest step raised
+from 20 to 100 ns took 78 to 90 s instead of 95 to 101 s over four runs (tt samples 1, 8 and
+15, and fast_hot), with every figure within 0.9 uV of the pass's, which is about 10
+CPU-minutes over the 38 runs. The edges of the clock and the phases, not the largest step, set
+most of the chop transient's 21,567 time points. Dynamic gmin stepping with a factor of 30 or
+100 instead of 10, and source stepping, did not speed up the trim bench's operating points,
+and source stepping reached 0.76 V at -40 C. A dc sweep of the supply in 1 mV steps still fell
+back to gmin stepping at every point with 1000 iterations allowed, so Newton fails even next to
+a solution, and 1 Gohm from each floating stack node of the phase generator to vss did not
+change that.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| trim | 145 | 70.0 |
-| chop | 38 | 69.9 |
-| startup | 12 | 32.3 |
-| wake | 9 | 13.0 |
-| func | 6 | 5.9 |
-| pd | 15 | 2.5 |
-| phase | 3 | 1.9 |
-| codes | 3 | 1.3 |
-| model | 3 | 1.2 |
-| iq, opbias | 4 | 0.9 |
-| psrr, noise, coreloop, bufloop | 18 | 1.3 |
-| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.3 |
-| planted fault range tap one off, schematic and layout (func at tt, both ranges) | 2 | 1.7 |
-| planted fault range tap one off, schematic and layout (model at 3 corners) | 3 | 1.3 |
-| planted fault start-up kick in power-down (pd at 3 corners, 4 clock cases) | 12 | 1.7 |
-| hulref_core: core bench, layout fault | 3 | 0.2 |
+| trim | 145 | 77.0 |
+| chop | 38 | 70.6 |
+| startup | 12 | 35.6 |
+| wake | 9 | 13.8 |
+| func | 6 | 5.7 |
+| pd | 15 | 2.3 |
+| phase | 3 | 1.7 |
+| codes | 3 | 1.5 |
+| model | 3 | 1.4 |
+| iq, opbias | 4 | 1.2 |
+| psrr, noise, coreloop, bufloop | 18 | 1.5 |
+| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.4 |
+| planted fault range tap one off, schematic and layout (func at tt, both ranges) | 2 | 2.0 |
+| planted fault range tap one off, schematic and layout (model at 3 corners) | 3 | 1.5 |
+| planted fault start-up kick in power-down, schematic and layout (pd at 3 corners, 4 clock cases) | 12 | 2.2 |
+| hulref_core: core bench, layout fault | 3 | 0.1 |
 | hulref_ota: coreloop | 3 | 0.2 |
-| hulref_buffer: bufloop | 6 | 0.3 |
+| hulref_buffer: bufloop | 6 | 0.4 |
 | hulref_range: func | 3 | 2.4 |
-| hulref_trim: codes | 3 | 1.2 |
-| total | 294 | 210.6 |
+| hulref_trim: codes | 3 | 1.1 |
+| hulref_bias: psrr | 6 | 0.3 |
+| hulref_startup: startup | 3 | 4.0 |
+| hulref_phase: phase | 3 | 1.6 |
+| hulref_top: func on the macro | 6 | 6.1 |
+| total | 312 | 235.8 |
 
 ## Build and check
 
@@ -318,12 +342,12 @@ runs `make test` and prints signoff/pending.
 | item | status |
 |---|---|
 | all eight leaves and the top level as transistors | work at every corner in CI, and at four crossings before the modes were added and the leaves drawn |
-| hulref_core, hulref_ota, hulref_buffer, hulref_range and hulref_trim | drawn, DRC and LVS clean, each with its own row met at the three corners, extracted into every row |
+| every leaf drawn | DRC and LVS clean, each with its own row met at the three corners, extracted into every row of signoff/hulref.toml |
+| the macro with its LEF | DRC, LVS, LEF and macro_function pass in signoff/hulref_top.toml, 396.40 x 476.71 um |
 | every binding row | met in CI, figures above |
-| power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI |
+| power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0006 % of margin at slow_cold |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
-| planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 210.6 CPU-minutes and 29.7 minutes of wall time on 8 cores in the last pass (201.2 and 28.9 in the pass before it); the 200-minute limit of this revision and the 150-minute aim are missed, listed in signoff/pending |
+| planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down in the schematic and the drawn start-up (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
+| sign-off CPU time | 235.8 CPU-minutes and 35.6 minutes of wall time on 8 cores in the last pass; the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 109 to 121 minutes against CI's 120, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
-| the macro assembled with its LEF | DRC, LVS, LEF and macro_function pass in signoff/hulref_top.toml |
