@@ -273,16 +273,19 @@ which is over CI's 120 minutes. A run alone is about a tenth faster than in a pa
 (a trim run took 28.5 s alone against 32 s on average in the pass), so a 2-core machine should
 come nearer 109 minutes, but with little margin.
 
-Two cuts were measured outside CI and not taken. A chop transient with its largest step raised
-from 20 to 100 ns took 78 to 90 s instead of 95 to 101 s over four runs (tt samples 1, 8 and
-15, and fast_hot), with every figure within 0.9 uV of the pass's, which is about 10
-CPU-minutes over the 38 runs. The edges of the clock and the phases, not the largest step, set
-most of the chop transient's 21,567 time points. Dynamic gmin stepping with a factor of 30 or
+Some cuts were measured outside CI, on copies of the pass's run folders, and none was taken. A
+chop transient with its largest step raised from 20 to 100 ns took 78 to 90 s instead of 95 to
+101 s over four runs (tt samples 1, 8 and 15, and fast_hot), with every figure within 0.9 uV of
+the pass's, which is about 10 CPU-minutes over the 38 runs, and 250 ns saved a few percent more
+with the offset 1.1 uV off. The edges of the clock and the phases, not the largest step, set
+most of the chop transient's 21,567 time points. In the start-up and wake-up benches a largest
+step of 100 or 200 ns instead of 50 ns moved VREF's final average by up to 0.16 mV, so those
+steps stay. Dynamic gmin stepping with a factor of 30 or
 100 instead of 10, and source stepping, did not speed up the trim bench's operating points,
 and source stepping reached 0.76 V at -40 C. A dc sweep of the supply in 1 mV steps still fell
 back to gmin stepping at every point with 1000 iterations allowed, so Newton fails even next to
-a solution, and 1 Gohm from each floating stack node of the phase generator to vss did not
-change that.
+a solution. KLU reports the matrix singular at one node at each such point and Sparse 1.3 does
+not, and 1 Gohm from every inner net of the phase generator to vss changed neither.
 
 | bench | runs | CPU minutes |
 |---|---|---|
