@@ -285,7 +285,8 @@ steps stay. Dynamic gmin stepping with a factor of 30 or
 and source stepping reached 0.76 V at -40 C. A dc sweep of the supply in 1 mV steps still fell
 back to gmin stepping at every point with 1000 iterations allowed, so Newton fails even next to
 a solution. KLU reports the matrix singular at one node at each such point and Sparse 1.3 does
-not, and 1 Gohm from every inner net of the phase generator to vss changed neither.
+not, and 1 Gohm from every inner net of the phase generator to vss removed neither the
+singular report nor the fallback.
 
 | bench | runs | CPU minutes |
 |---|---|---|
