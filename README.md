@@ -267,11 +267,10 @@ macro, and the layout fault's LVS, took about 100 s in all and are left out. The
 this revision allows (signoff/pending, ci_cpu). The pass with five leaves drawn took 210.6.
 Against that pass trim took 7 CPU-minutes more and the start-up bench 3 more, with the bias,
 start-up and phase generator now extracted in both, and the new leaves' own configurations and
-the macro's add 12.0. On a 2-core
-machine the same simulation needs about 118 minutes by this measure, and .ci/run about 121,
-which is over CI's 120 minutes. A run alone is about a tenth faster than in a pass of eight
-(a trim run took 28.5 s alone against 32 s on average in the pass), so a 2-core machine should
-come nearer 109 minutes, but with little margin.
+the macro's add 12.0. On a 2-core machine the same simulation needs about 118 minutes by this
+measure, and .ci/run about 121, which is over CI's 120 minutes. A run alone is 10 to 15 %
+faster than in a pass of eight (one trim run, tt sample 1, took 33.6 s alone against 39.4 s in
+the pass), so a 2-core machine should come nearer 103 to 109 minutes, with little margin.
 
 Some cuts were measured outside CI, on copies of the pass's run folders, and none was taken. A
 chop transient with its largest step raised from 20 to 100 ns took 78 to 90 s instead of 95 to
@@ -352,6 +351,6 @@ runs `make test` and prints signoff/pending.
 | power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0006 % of margin at slow_cold |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
 | planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down in the schematic and the drawn start-up (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 235.8 CPU-minutes and 35.6 minutes of wall time on 8 cores in the last pass; the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 109 to 121 minutes against CI's 120, listed in signoff/pending |
+| sign-off CPU time | 235.8 CPU-minutes and 35.6 minutes of wall time on 8 cores in the last pass; the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 103 to 121 minutes against CI's 120, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
