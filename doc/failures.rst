@@ -395,13 +395,14 @@ gives 42.6 ns. The rest is the gate pads' own capacitance.
 
 Divider phase asymmetry in the drawn phase generator
 ----------------------------------------------------
-With the phase generator drawn, the two chopper phases in clkdiv mode differ by 0.038 % of the
-period at tt and 0.048 % at slow_cold, against 0.003 % with the schematic and a limit of
-0.05 %. Removing groups of the extracted capacitance at tt gave 0.015 % with none left, 0.023 %
+With the phase generator drawn, the two chopper phases in clkdiv mode differ by 0.037 % of the
+period at tt and 0.049 % at slow_cold in CI, against 0.003 % at tt with the schematic and a
+limit of 0.05 %. Removing groups of the extracted capacitance at tt gave 0.015 % with none left, 0.023 %
 without that of a, b and c, and 0.068 % without that of the latch nets, so the figure is a
 balance of several loads rather than one long wire. q also carries about 6 fF more wiring than
 qb. Moving the clock select next to the axis of symmetry shortened c without moving the figure.
-The row is met, with little margin at slow_cold.
+The row is met, with 0.0006 % of margin at slow_cold. At 0.05 % of the period the duty term it
+leaves at VREF is 0.001 times the unchopped offset, about 0.03 mV at its 3-sigma value.
 
 Grid of the merged leaves
 -------------------------
