@@ -402,7 +402,8 @@ without that of a, b and c, and 0.068 % without that of the latch nets, so the f
 balance of several loads rather than one long wire. q also carries about 6 fF more wiring than
 qb. Moving the clock select next to the axis of symmetry shortened c without moving the figure.
 The row is met, with 0.0006 % of margin at slow_cold. At 0.05 % of the period the duty term it
-leaves at VREF is 0.001 times the unchopped offset, about 0.03 mV at its 3-sigma value.
+leaves at VREF is 0.0005 times the unchopped offset, about 0.013 mV at its 3-sigma value of
+26.8 mV.
 
 Grid of the merged leaves
 -------------------------
