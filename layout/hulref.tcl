@@ -107,6 +107,17 @@ proc run {layer width points} {
 proc m2 {args} { run met2 0.4 $args }
 proc m3 {args} { run met3 0.4 $args }
 
+# met3 from (x1, y1) to the met2 lane at y, across it to x2, and met3 on to (x2, y2)
+proc bridge {x1 y1 y x2 y2} {
+    via2 $x1 $y1
+    m3 $x1 $y1 $x1 $y
+    via2 $x1 $y
+    m2 $x1 $y $x2 $y
+    via2 $x2 $y
+    m3 $x2 $y $x2 $y2
+    via2 $x2 $y2
+}
+
 # via2 cuts over the overlap of two straps
 proc via2_field {x1 y1 x2 y2} {
     for {set x [expr {$x1 + 0.4}]} {$x <= $x2 - 0.4} {set x [expr {$x + 0.8}]} {
@@ -268,13 +279,7 @@ foreach net {d1 d2} via [list $core_d1_via $core_d2_via] track [list $core_d1_y 
 # tail: down from the amplifier's tail bus, along the strap band, down onto the pair's tail track
 lassign [at hulref_ota 145.0 [lindex $label(hulref_ota,tail) 1]] ax ay
 lassign [at hulref_core 71.3 [lindex $label(hulref_core,tail) 1]] cx cy
-via2 $ax $ay
-m3 $ax $ay $ax $tail_y
-via2 $ax $tail_y
-m2 $ax $tail_y $cx $tail_y
-via2 $cx $tail_y
-m3 $cx $tail_y $cx $cy
-via2 $cx $cy
+bridge $ax $ay $tail_y $cx $cy
 
 # sw, swb: spines down to their tracks, east, then down the phase generator's columns
 foreach net {sw swb} y [list $sw_y $swb_y] {
@@ -309,46 +314,24 @@ lassign $ph_line(ph1) x y
 lassign [pin_at hulref_phase ph1] px py
 set climb [expr {$rx - 2.0}]
 m2 $x $y $climb $y
-via2 $climb $y
-m3 $climb $y $climb $ph1_y
-via2 $climb $ph1_y
-m2 $climb $ph1_y $px $ph1_y
-via2 $px $ph1_y
-m3 $px $ph1_y $px $py
-via2 $px $py
+bridge $climb $y $ph1_y $px $py
 
 # top: from the core's top track up through the core to the strap band, east, and up into the
 # bias beside its pass device's drain line
 lassign [at hulref_core 91.2 [lindex $label(hulref_core,top) 1]] x y
 lassign [pin_at hulref_bias top] tx ty
 set tx [expr {$tx - 0.85}]
-via2 $x $y
-m3 $x $y $x $top_y
-via2 $x $top_y
-m2 $x $top_y $tx $top_y
-via2 $tx $top_y
-m3 $tx $top_y $tx $ty
-via2 $tx $ty
+bridge $x $y $top_y $tx $ty
 
 # trim_hi, trim_lo: core tracks down to the channel, over to the ends of the trim's row
 lassign [at hulref_core 93.7 [lindex $label(hulref_core,trim_hi) 1]] cx cy
 lassign [at hulref_trim 200.5 3.36] tx ty
-via2 $cx $cy
-m3 $cx $cy $cx $hi_y
-via2 $cx $hi_y
-m2 $cx $hi_y $tx $hi_y
-via2 $tx $hi_y
-m3 $tx $hi_y $tx $ty
-stack $tx $ty
+bridge $cx $cy $hi_y $tx $ty
+via1 $tx $ty
 lassign [at hulref_core 74.5 [lindex $label(hulref_core,trim_lo) 1]] cx cy
 lassign [at hulref_trim 6.0 -3.4] tx ty
-via2 $cx $cy
-m3 $cx $cy $cx $lo_y
-via2 $cx $lo_y
-m2 $cx $lo_y $tx $lo_y
-via2 $tx $lo_y
-m3 $tx $lo_y $tx $ty
-stack $tx $ty
+bridge $cx $cy $lo_y $tx $ty
+via1 $tx $ty
 
 # vtrim: east over the trim, across the straps, up to the buffer's inp
 lassign [at hulref_trim 156.4 [lindex $label(hulref_trim,vtrim) 1]] x y
@@ -429,13 +412,7 @@ m2 $x $en_y $edge_end $en_y
 set around_x [expr {$xr + 2.0}]
 set around_y [expr {[side_of hulref_buffer top] + 5.0}]
 lassign [at hulref_range 216.3 [lindex $label(hulref_range,range_sel) 1]] rs_x rs_y
-via2 $around_x $range_sel_y
-m3 $around_x $range_sel_y $around_x $around_y
-via2 $around_x $around_y
-m2 $around_x $around_y $range_sel_x $around_y
-via2 $range_sel_x $around_y
-m3 $range_sel_x $around_y $range_sel_x $rs_y
-via2 $range_sel_x $rs_y
+bridge $around_x $range_sel_y $around_y $range_sel_x $rs_y
 m2 $range_sel_x $rs_y $rs_x $rs_y
 
 # en: up under the start-up's en input, with branches west to the phase generator and the bias
