@@ -99,3 +99,10 @@ proc riser {x from to} {
 
 proc vwire3 {x y1 y2} { rect met3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 proc hwire3 {y x1 x2} { rect met3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
+
+# widens the span that lo and hi (dicts named by the caller, global) hold for key to take value
+proc widen {lo_name hi_name key value} {
+    upvar #0 $lo_name lo $hi_name hi
+    if {![dict exists $lo $key] || $value < [dict get $lo $key]} { dict set lo $key $value }
+    if {![dict exists $hi $key] || $value > [dict get $hi $key]} { dict set hi $key $value }
+}

@@ -24,11 +24,7 @@ proc lane_y {net} {
 }
 set lane_lo [dict create]
 set lane_hi [dict create]
-proc reach {net x} {
-    global lane_lo lane_hi
-    if {![dict exists $lane_lo $net] || $x < [dict get $lane_lo $net]} { dict set lane_lo $net $x }
-    if {![dict exists $lane_hi $net] || $x > [dict get $lane_hi $net]} { dict set lane_hi $net $x }
-}
+proc reach {net x} { widen lane_lo lane_hi $net $x }
 
 # met3 spines between the strings and the transistors, for nets that cross the rails
 set spine [dict create vdd 44.0 dpc 44.8 gate 45.6 vbn 46.4 vbm 47.2]

@@ -93,11 +93,7 @@ foreach net $spine_order {
 }
 set spine_lo [dict create]
 set spine_hi [dict create]
-proc reach {net y} {
-    global spine_lo spine_hi
-    if {![dict exists $spine_lo $net] || $y < [dict get $spine_lo $net]} { dict set spine_lo $net $y }
-    if {![dict exists $spine_hi $net] || $y > [dict get $spine_hi $net]} { dict set spine_hi $net $y }
-}
+proc reach {net y} { widen spine_lo spine_hi $net $y }
 
 # A met2 bus from a spine to the rightmost point x, with its via2 on the spine.
 proc bus {net y x_right} {
