@@ -2,20 +2,21 @@
 .subckt hulref_bias vdd vss en gate top vbp vbpc vbn vbnc sense
 
 * The pass device and its copies each sit in their own well tied to their source, and are wide for
-* their current. At 3.0 V and 85 C this holds the gate near 1.2 V, which the amplifier's output
-* cascode needs above the degenerated sinks.
+* their current. Their degeneration units are short, so that at 3.0 V and 85 C the pass gate sits
+* at 1.53 V or more, about 0.5 V above the source of the amplifier's NMOS output cascode, and at
+* 3.6 V at most 2.17 V, 0.39 V below the PMOS cascode's source (schematic operating points).
 
 * pass device, 5 uA into the core
-XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=54  ; unit of every copy's degeneration, 51 kohm
-XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=27  ; unit of every copy's degeneration, 28 kohm, short for the gate's level above
+XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=27
 XMpass top gate sp sp sky130_fd_pr__pfet_g5v0d10v5 W=60 L=6 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; long for output resistance, which sets the supply rejection at slow_cold
 
 * copy for vbn, 2 uA
-XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=27
 XMcn vbn gate rn5 rn5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 2/5 of the pass device, 5/2 of its resistor
 
 * vbn diode, built as the folding sinks
@@ -28,11 +29,11 @@ XRdn_5 dn_4 dn_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdn_6 dn_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * copy for the PMOS biases, 2 uA
-XRm1 vdd rm1 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRm2 rm1 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRm3 rm2 rm3 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRm4 rm3 rm4 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRm5 rm4 rm5 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRm1 vdd rm1 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRm2 rm1 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRm3 rm2 rm3 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRm4 rm3 rm4 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRm5 rm4 rm5 vss sky130_fd_pr__res_high_po W=0.35 L=27
 XMcm vbm gate rm5 rm5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMdm vbm vbm vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; plain diode, since copies of the degenerated vbn would carry several times their current
 
@@ -57,16 +58,16 @@ XRdnc_5 dnc_4 dnc_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdnc_6 dnc_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * sense copy for the start-up, 1 uA
-XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs02 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs03 rs2 rs3 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs04 rs3 rs4 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs05 rs4 rs5 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs06 rs5 rs6 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=54
-XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=54
+XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs02 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs03 rs2 rs3 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs04 rs3 rs4 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs05 rs4 rs5 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs06 rs5 rs6 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=27
 XMsense sense gate rs10 rs10 sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * power-down

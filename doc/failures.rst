@@ -181,17 +181,23 @@ sample at +1.14 mV reads +0.41 mV. A smaller mirror (W=8 on half the degeneratio
 stay inside their windows (0.652 V at slow_cold, 1.103 V at fast_hot), although at slow_cold a
 sink has only 0.16 V from drain to source. Which capacitance carries the charge was not traced further.
 
-Supply sensitivity at 85 C and 3.0 V
-------------------------------------
-The model bench fits k_vdd at 27 C, where VREF moves by 0.12 to 0.16 mV/V with the supply. At
-85 C it moves by 1.5 to 2.7 mV/V over the three corners (code 16, 1.2 V range), and at tt VREF
-is 1.05 mV lower at 3.0 V than at 3.3 V. At 85 C and 3.0 V the pass gate sits at 1.229 V, the
-amplifier loses gain, and the error between a and b grows from 0.011 mV at 3.3 V to 0.117 mV,
-which the core's offset gain of about 9.6 turns into about 1 mV at VTRIM (one tt operating
-point outside signoff, extracted core). No row fails on it, and it is the largest part of the
-model's difference at every corner (3.09 mV of 4 mV at fast_hot, 2.4 V range). k_vdd was not
-made to depend on temperature, because its fit points would then be the comparison points. The
-fix is more headroom at the amplifier output at low supply and hot, and it has not been made.
+Amplifier output cascode out of saturation at 3.0 V and 85 C
+------------------------------------------------------------
+No sign-off corner put 3.0 V together with 85 C. There the pass device's degeneration, two
+0.35 x 54 units (0.66 V), held the pass gate, which is the amplifier's output, at 1.22 to
+1.23 V, only 0.17 V above the source of the NMOS output cascode (n2, 1.04 to 1.07 V), so the
+cascode left saturation. The core loop's gain at 10 Hz fell from 56 dB at tt, 3.3 V, 27 C to
+28 to 34 dB over the three processes (schematic). With every leaf extracted the supply
+rejection at 1 kHz was 27.3 to 38.3 dB over the processes and both ranges, and the chopped
+residual with fast transistors -2.90 mV at 3 sigma over 16 samples (sample 4 at -3.11 mV).
+The model, whose k_vdd is fitted at 27 C, was furthest from the transistors there. The rows
+psrr_1khz_low_supply_hot and offset_chopped_3sigma_low_supply_hot now hold this case. The
+units are now 0.35 x 27 in the same counts, so every copy keeps its ratio and the gate rises
+by 0.32 V: at 3.0 V and 85 C it sits at 1.535 V or more, 0.49 V above n2, and at 3.6 V at
+most 2.17 V, 0.39 V below the PMOS cascode's source (extracted operating points). The loop
+gain at 10 Hz is 58 to 59 dB there (schematic), the supply rejection 49.2 to 55.8 dB and the
+residual 0.53 mV at 3 sigma (extracted, signoff sim). The loop now crosses about 1.7 times
+higher, with 75 degrees of phase margin.
 
 DC load sweep short of the sourcing limit
 -----------------------------------------
