@@ -295,9 +295,13 @@ Chop tolerances that move the residual
 Relaxing the chop transient's reltol to 3e-4 or more, or vntol and abstol, moved the chopped
 offset by up to 9 uV, and not steadily with the tolerance, so none of those settings could be
 trusted. The transient now runs at reltol 1e-4 on KLU after the static phases at 1e-5, which
-moved no figure by more than 1.05 uV over five samples and halved its time. It stops at 175 us,
-where the slowest of the 16 samples has its last two windows 2 ppm apart against 8 ppm. At
-150 us that sample was 5.8 ppm apart, too close to the check.
+moved no figure by more than 1.05 uV over five samples and halved its time. It stopped at
+175 us, where the slowest of the 16 samples had its last two windows 2 ppm apart against 8 ppm
+(5.8 ppm at 150 us). Once the pass device's degeneration was halved (see "Amplifier output
+cascode out of saturation at 3.0 V and 85 C") the loop settled faster: over 72 runs, 71 with
+mismatch (tt in both ranges, slow_cold, and fast transistors at 3.0 V and 85 C), the last two
+windows at 125 us were at most 1.4 ppm apart and the offset within 1.05 uV of the 175 us
+figure, so the transient now stops at 125 us.
 
 Start-up span
 -------------
