@@ -77,15 +77,15 @@ reset
 * chopping
 * reltol 1e-4 halves the transient's time and moved no figure by more than 1 uV,
 * while 3e-4 and looser, or a looser vntol and abstol, moved the offset by up to 9 uV.
-* At 125 us the last two windows were at most 1.4 ppm apart, and the offset within 1.05 uV of a
-* 175 us stop, over 72 runs at tt, slow_cold, and fast at 3.0 V and 85 C, 71 with mismatch.
+* At 150 us the last two windows were at most 0.9 ppm apart, and the offset within 0.26 uV of a
+* 175 us stop, over 33 runs at tt and fast at 3.0 V and 85 C, 32 with mismatch.
 option reltol=1e-4
 save vref
-tran 5n 125u 0 20n
+tran 5n 150u 0 20n
 wrdata chop.txt v(vref)
 let chop_period = 5u
 let chop_periods = 5
-let chop_stop = 125u
+let chop_stop = 150u
 print chop_period chop_periods chop_stop
 .endc
 .end

@@ -2,21 +2,24 @@
 .subckt hulref_bias vdd vss en gate top vbp vbpc vbn vbnc sense
 
 * The pass device and its copies each sit in their own well tied to their source, and are wide for
-* their current. Their degeneration units are short, so that at 3.0 V and 85 C the pass gate sits
-* at 1.53 V or more, about 0.5 V above the source of the amplifier's NMOS output cascode, and at
-* 3.6 V at most 2.17 V, 0.39 V below the PMOS cascode's source (schematic operating points).
+* their current. The length of their degeneration unit sets the pass gate's level: at 3.0 V and
+* 85 C the gate sits at 1.38 V or more, 0.34 V above the source of the amplifier's NMOS output
+* cascode, and at 3.6 V at most 2.06 V, 0.54 V below the PMOS cascode's source (extracted
+* operating points). Shorter units raise it further, but ngspice's dynamic gmin stepping then
+* fails on the whole circuit: at 1 of 84 operating points of one trim sweep with 0.35 x 36, at
+* about half of them with 0.35 x 27.
 
 * pass device, 5 uA into the core
-XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=27  ; unit of every copy's degeneration, 28 kohm, short for the gate's level above
-XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=40  ; unit of every copy's degeneration, 41 kohm, its length set as above
+XRp2 rp1 sp vss sky130_fd_pr__res_high_po W=0.35 L=40
 XMpass top gate sp sp sky130_fd_pr__pfet_g5v0d10v5 W=60 L=6 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; long for output resistance, which sets the supply rejection at slow_cold
 
 * copy for vbn, 2 uA
-XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRn1 vdd rn1 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po W=0.35 L=40
 XMcn vbn gate rn5 rn5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 2/5 of the pass device, 5/2 of its resistor
 
 * vbn diode, built as the folding sinks
@@ -29,11 +32,11 @@ XRdn_5 dn_4 dn_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdn_6 dn_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * copy for the PMOS biases, 2 uA
-XRm1 vdd rm1 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRm2 rm1 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRm3 rm2 rm3 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRm4 rm3 rm4 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRm5 rm4 rm5 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRm1 vdd rm1 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRm2 rm1 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRm3 rm2 rm3 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRm4 rm3 rm4 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRm5 rm4 rm5 vss sky130_fd_pr__res_high_po W=0.35 L=40
 XMcm vbm gate rm5 rm5 sky130_fd_pr__pfet_g5v0d10v5 W=24 L=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMdm vbm vbm vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; plain diode, since copies of the degenerated vbn would carry several times their current
 
@@ -58,16 +61,16 @@ XRdnc_5 dnc_4 dnc_5 vss sky130_fd_pr__res_high_po W=1.41 L=240
 XRdnc_6 dnc_5 vss vss sky130_fd_pr__res_high_po W=1.41 L=240
 
 * sense copy for the start-up, 1 uA
-XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs02 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs03 rs2 rs3 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs04 rs3 rs4 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs05 rs4 rs5 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs06 rs5 rs6 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=27
-XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=27
+XRs01 vdd rs1 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs02 rs1 rs2 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs03 rs2 rs3 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs04 rs3 rs4 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs05 rs4 rs5 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs06 rs5 rs6 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs07 rs6 rs7 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs08 rs7 rs8 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs09 rs8 rs9 vss sky130_fd_pr__res_high_po W=0.35 L=40
+XRs10 rs9 rs10 vss sky130_fd_pr__res_high_po W=0.35 L=40
 XMsense sense gate rs10 rs10 sky130_fd_pr__pfet_g5v0d10v5 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * power-down

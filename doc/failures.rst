@@ -191,13 +191,22 @@ cascode left saturation. The core loop's gain at 10 Hz fell from 56 dB at tt, 3.
 rejection at 1 kHz was 27.3 to 38.3 dB over the processes and both ranges, and the chopped
 residual with fast transistors -2.90 mV at 3 sigma over 16 samples (sample 4 at -3.11 mV).
 The model, whose k_vdd is fitted at 27 C, was furthest from the transistors there. The rows
-psrr_1khz_low_supply_hot and offset_chopped_3sigma_low_supply_hot now hold this case. The
-units are now 0.35 x 27 in the same counts, so every copy keeps its ratio and the gate rises
-by 0.32 V: at 3.0 V and 85 C it sits at 1.535 V or more, 0.49 V above n2, and at 3.6 V at
-most 2.17 V, 0.39 V below the PMOS cascode's source (extracted operating points). The loop
-gain at 10 Hz is 58 to 59 dB there (schematic), the supply rejection 49.2 to 55.8 dB and the
-residual 0.53 mV at 3 sigma (extracted, signoff sim). The loop now crosses about 1.7 times
-higher, with 75 degrees of phase margin.
+psrr_1khz_low_supply_hot and offset_chopped_3sigma_low_supply_hot now hold this case.
+
+The units are now 0.35 x 40 in the same counts, so every copy keeps its ratio and the gate
+rises by 0.17 V: at 3.0 V and 85 C it sits at 1.38 V or more, 0.34 V above n2, and at 3.6 V at
+most 2.06 V, 0.54 V below the PMOS cascode's source (extracted operating points). The loop gain
+at 10 Hz is 49.5 to 52 dB there (schematic), the supply rejection 52.3 to 59.0 dB and the
+residual -0.59 mV at 3 sigma over 16 samples (every leaf extracted, signoff sim).
+
+Units of 0.35 x 27 came first. They raised the gate by 0.32 V and the loop gain to 58 dB, but
+ngspice's dynamic gmin stepping then failed at about half of the whole circuit's operating
+points and fell back to true gmin stepping. In a CI pass the trim bench took 205 CPU-minutes
+instead of 77, and 12 of its 144 runs were void: one operating point had failed outright and
+the bench read a core at a fraction of its current. A transient from such a point recovered,
+so it was no stuck state. The failures came only with both the vbn copy and the PMOS-bias copy
+on the short units, and they begin between 0.35 x 40 (none in one trim sweep of 84 operating
+points at tt, ss and ff and at three mismatch samples, schematic) and 0.35 x 36 (1 of 84).
 
 DC load sweep short of the sourcing limit
 -----------------------------------------
@@ -297,11 +306,12 @@ offset by up to 9 uV, and not steadily with the tolerance, so none of those sett
 trusted. The transient now runs at reltol 1e-4 on KLU after the static phases at 1e-5, which
 moved no figure by more than 1.05 uV over five samples and halved its time. It stopped at
 175 us, where the slowest of the 16 samples had its last two windows 2 ppm apart against 8 ppm
-(5.8 ppm at 150 us). Once the pass device's degeneration was halved (see "Amplifier output
-cascode out of saturation at 3.0 V and 85 C") the loop settled faster: over 72 runs, 71 with
-mismatch (tt in both ranges, slow_cold, and fast transistors at 3.0 V and 85 C), the last two
-windows at 125 us were at most 1.4 ppm apart and the offset within 1.05 uV of the 175 us
-figure, so the transient now stops at 125 us.
+(5.8 ppm at 150 us). With the pass device's degeneration on shorter units (see "Amplifier
+output cascode out of saturation at 3.0 V and 85 C") the loop settles sooner. Over 33 runs with
+every leaf extracted, 16 mismatch samples at tt and 16 with fast transistors at 3.0 V and 85 C
+and that corner without mismatch, the last two windows before 150 us were at most 0.9 ppm apart
+and the offset within 0.26 uV of the 175 us figure, so the transient now stops at 150 us. At
+125 us the windows were up to 4.3 ppm apart, too close to the check.
 
 Start-up span
 -------------

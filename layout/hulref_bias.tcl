@@ -282,10 +282,10 @@ vwire3 $gate_x [expr {[lane_y gate] - 0.2}] [expr {$copy_pad + 0.2}]
 via2 $gate_x [lane_y gate]
 reach gate $gate_x
 
-# 0.35 x 27 row: Rn (5), Rp (2), Rm (5) and Rs (10) with a dummy at each end.
+# 0.35 x 40 row: Rn (5), Rp (2), Rm (5) and Rs (10) with a dummy at each end.
 # The odd strings start on vdd at the top and the even ones at the bottom, so every string ends at the bottom.
 
-set small_l 27.0
+set small_l 40.0
 set small_pad [expr {$small_l / 2.0 + 1.0}]
 set small_y [expr {47.0 + $small_pad}]
 set small_bottom [expr {$small_y - $small_pad}]

@@ -108,7 +108,7 @@ bench's start-up check).
 | hulref_buffer | input pair as an ABBA quad of its W=10 halves in one n-well on tail; mirror pair side by side; Cc1 and Cc2 as MIM arrays | 120.28 x 103.30 | 12,425 |
 | hulref_range | the two 41-unit halves of the divider interdigitated unit by unit, a dummy at each end, feedback select beside mid | 215.43 x 33.56 | 7,230 |
 | hulref_trim | the 31 segments in one row in code order with a dummy at each end, taps taken at the contact heads, the switch tree below | 223.34 x 46.31 | 10,343 |
-| hulref_bias | the pass device and its three copies side by side, each in its own well tied to its source, with their 22 degeneration units (0.35 x 27) in one row with a dummy at each end; the 1.41 x 240 strings of the vbn, vbnc and vbpc diodes in one row with end dummies; diodes, bias mirrors and power-down switches in two rows | 128.26 x 249.78 | 32,037 |
+| hulref_bias | the pass device and its three copies side by side, each in its own well tied to its source, with their 22 degeneration units (0.35 x 40) in one row with a dummy at each end; the 1.41 x 240 strings of the vbn, vbnc and vbpc diodes in one row with end dummies; diodes, bias mirrors and power-down switches in two rows | 128.26 x 249.78 | 32,037 |
 | hulref_startup | an NMOS row (sense mirror, kick clamp, inverters, kick device) under a PMOS row with the four series pull-ups as one four-finger device | 129.31 x 16.30 | 2,108 |
 | hulref_phase | four tiers of guarded MOS rows on met2 channels; the Schmitt trigger with the divider beside it; the two NAND, split and driver paths, the two delay chains and the output chopper's delays drawn as mirror images about one axis, with sw and swb drivers mirrored and f1, f2 and q, qb swapping tracks so that their wires match | 105.30 x 68.60 | 7,224 |
 
