@@ -156,7 +156,10 @@ Operating conditions
 
 The corners of the sign-off are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and
 capacitors high) and fast_hot (ff, 3.6 V, 85 C, resistors and capacitors low). The trim bench
-sweeps 3.0, 3.3 and 3.6 V and -40 to 85 C at each of them.
+sweeps 3.0, 3.3 and 3.6 V and -40 to 85 C at each of them. Supply rejection is also judged at
+3.0 V and 85 C together with each corner's process, and the chopped residual there with fast
+transistors over 16 mismatch samples, since that is where the amplifier's output has least room
+below the pass gate.
 
 Characteristics
 ---------------
@@ -183,65 +186,65 @@ table of runs below.
    * - output error after one trim at 27 C
      - both ranges, 3.0 to 3.6 V, -40 to 85 C, 24 mismatch samples
      -
-     - 0.256 / 0.263
-     - 0.551
+     - 0.216 / 0.218
+     - 0.528
      - %
      - at most 1
-     - 0.449
+     - 0.472
      - CI, T
    * - box-method coefficient after trim
      - tt, 1.2 V range, -40 to 85 C
      -
-     - 15.0
+     - 15.1
      -
      - ppm/C
      - at most 40
-     - 25.0
-     - CI, P
+     - 24.9
+     - CI
    * - box-method coefficient, mismatch (stretch)
      - tt, 1.2 V range, 24 samples
      -
      -
-     - 36.1
+     - 36.5
      - ppm/C
      - at most 60
-     - 23.9
+     - 23.5
      - CI
    * - VREF error at code 16, chopped, untrimmed
      - both ranges, every corner
-     - -0.188
-     - 0.017 / 0.024
-     - 0.245
+     - -0.185
+     - 0.024 / 0.031
+     - 0.254
      - %
      - -2 to 2 (tt -1 to 1)
      - 1.75
      - CI
    * - residual offset at VREF, chopped, 3 sigma
      - tt, 1.2 V range, 16 samples
-     - -0.621
+     - -0.579
      -
      -
      - mV
      - -1 to 1
-     - 0.379
+     - 0.421
      - CI
    * - residual offset at VREF, chopped, worst sample
      - tt, 1.2 V range, 16 samples
-     - -0.371
+     - -0.335
      -
      -
      - mV
      - -1 to 1
-     - 0.629
+     - 0.665
      - CI
    * - residual offset at VREF, chopped, corners
      - 1.2 V range, no mismatch
-     - -0.118
-     - -0.085
+     - -0.074
+     - -0.049
      -
      - mV
      - -1 to 1
-     - 0.882
+     - 0.926
      - CI
    * - unchopped offset at VREF, 3 sigma (stretch)
      - tt, 1.2 V range, 16 samples
@@ -274,42 +277,60 @@ table of runs below.
      - every corner
      -
      - 0.0372
-     - 0.0494
+     - 0.0478
      - % of period
      - at most 0.05
-     - 0.0006
+     - 0.0022
      - CI
    * - ripple at VREF, peak to peak
      - both ranges, 100 pF, 16 samples
      -
-     - 0.0036 / 0.0022
-     - 0.0221
+     - 0.0035 / 0.0022
+     - 0.0282
      - % of VREF
      - at most 0.15
-     - 0.128
+     - 0.122
      - CI
    * - supply rejection at 1 kHz
      - both ranges
      - 52.1
-     - 59.7 / 53.7
-     - 61.0
+     - 59.7 / 53.8
+     - 61.2
      - dB
      - at least 45
-     - 7.07
+     - 7.10
+     - CI
+   * - supply rejection at 1 kHz, 3.0 V and 85 C
+     - both ranges, each corner's process
+     - 52.3
+     - 59.0 / 53.0
+     - 59.0
+     - dB
+     - at least 45
+     - 7.34
+     - CI
+   * - residual offset at VREF, chopped, 3 sigma, 3.0 V and 85 C
+     - fast transistors, 1.2 V range, 16 samples
+     - -0.589
+     -
+     -
+     - mV
+     - -1 to 1
+     - 0.411
      - CI
    * - start-up to 0.1 % of final average
      - ramps of 10 us and 1 ms, both ranges
      -
-     - 0.209 / 0.066
-     - 0.249
+     - 0.167 / 0.015
+     - 0.198
      - ms
      - at most 1
-     - 0.751
+     - 0.802
      - CI
    * - supply current
      - tt, 3.3 V, no DC load
      -
-     - 70.1 / 67.9
+     - 70.1 / 68.0
      -
      - uA
      - at most 120
@@ -344,30 +365,30 @@ table of runs below.
      - CI
    * - wake-up from en rising to 0.1 % of final average
      - both ranges
-     - 0.205
-     - 0.229 / 0.230
-     - 0.270
+     - 0.166
+     - 0.185 / 0.186
+     - 0.221
      - ms
      - at most 1
-     - 0.730
+     - 0.779
      - CI
    * - wake-up after en drops for 10 us during a start-up
      - 1.2 V range, from the last rise
-     - 0.184
-     - 0.215
-     - 0.257
+     - 0.146
+     - 0.171
+     - 0.205
      - ms
      - at most 1
-     - 0.743
+     - 0.795
      - CI
    * - output noise 10 Hz to 100 kHz, estimate (stretch)
      - 1.2 V range, static phases
-     - 69.6
-     - 81.8
-     - 93.5
+     - 76.7
+     - 90.6
+     - 103.8
      - uVrms
      - at most 50
-     - -43.5
+     - -53.8
      - CI
    * - trim step
      - every corner
@@ -389,21 +410,21 @@ table of runs below.
      - CI
    * - core loop phase margin
      - both static phases
-     - 80.8
-     - 80.8
-     - 81.1
+     - 78.2
+     - 78.2
+     - 78.6
      - deg
      - at least 45
-     - 35.8
+     - 33.2
      - CI
    * - core loop gain margin
      - both static phases
-     - 38.6
-     - 38.7
-     - 39.2
+     - 35.7
+     - 35.9
+     - 36.4
      - dB
      - at least 10
-     - 28.6
+     - 25.7
      - CI
    * - buffer phase margin, 100 pF
      - both ranges
@@ -426,22 +447,22 @@ table of runs below.
    * - model against transistors on VREF, largest difference
      - -40, 27 and 85 C, 3.0 and 3.6 V, codes 0, 16 and 31
      -
-     - 0.99 / 2.01
-     - 1.49 / 3.00
+     - 0.15 / 0.30
+     - 0.17 / 0.32
      - mV
      - at most 2 / 4
-     - 0.51 / 1.00
+     - 1.83 / 3.68
      - CI
 
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
 except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
 typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
-temperature). The worst ripple, 0.0221 %, is 0.53 mV in the 2.4 V range, against 3.6 mV
-allowed. The worst start-up is at slow_cold with the 10 us ramp in the 1.2 V range. The two
+temperature). The worst ripple, 0.0282 %, is 0.68 mV in the 2.4 V range, against 3.6 mV
+allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
 stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
 Noise and Clock.
 
-The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 271 to
+The core loop crosses at 6.6 to 9.4 kHz over the corners and the buffer loop at 271 to
 462 kHz (CI).
 
 .. list-table:: Runs
@@ -464,7 +485,7 @@ The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 
      - extracted core, other leaves schematic
    * - T
      - ``signoff sim signoff/hulref.toml trim --corner tt --samples 0 --at range_sel=0,1 -j 2``
-     - extracted core, other leaves schematic
+     - every leaf extracted
    * - P
      - ``make plots``, that is ``signoff run -j 2 sweeps/plots.toml`` (ended SIGNOFF PASS)
        and ``python3 -m hulref.plots``
@@ -485,10 +506,12 @@ The core loop crosses at 5.2 to 7.4 kHz over the corners and the buffer loop at 
      - ``signoff sim signoff/hulref.toml chop --corner tt --samples 32 --at range_sel=0 -j 8``
      - extracted core, other leaves schematic
 
-Runs K, H, T, P, M and C were made before the power-down and clock-divider modes were added,
-and they, D and X with only the core drawn. Every figure that CI gives now comes from CI, which
-simulates every leaf drawn. The typical output error (T) and coefficient (P) are the trim
-bench's own figures at tt, which CI also gives for the coefficient: 15.03 ppm/C in both.
+Runs K, H, P, M and C were made before the power-down and clock-divider modes were added, and
+they, D and X with only the core drawn and with the pass device's earlier degeneration units
+(0.35 x 54 instead of 0.35 x 40), so their figures are those of that circuit. Run T was made
+again on the circuit as committed with this datasheet, with every leaf extracted. Every figure
+that CI gives now comes from CI, which simulates every leaf drawn. The typical output error
+(T) is the trim bench's own figure at tt, and the coefficient comes from CI: 15.14 ppm/C.
 Figures under mismatch come from this revision's CI alone, since the extracted leaves changed
 the mismatch draws.
 
@@ -504,10 +527,10 @@ Every part is trimmed once, at 27 C and 3.3 V, in the 1.2 V range:
 3. Write the code to trim0 to trim4. The same code serves both ranges, because the buffer only
    doubles the same tap voltage in the 2.4 V range.
 
-A worked example at tt from run T: code 16 reads 1.20046 V (static phases averaged),
-``python3 -m hulref.trim 1.20046`` prints ``code = 15`` and ``clamped = 0``, and with code 15
-VREF at 27 C and 3.3 V is 1.19962 V in the 1.2 V range and 2.39916 V in the 2.4 V range. Over
-3.0 to 3.6 V and -40 to 85 C the trimmed part then stays within 0.259 % (1.2 V) and 0.263 %
+A worked example at tt from run T: code 16 reads 1.20050 V (static phases averaged),
+``python3 -m hulref.trim 1.20050`` prints ``code = 15`` and ``clamped = 0``, and with code 15
+VREF at 27 C and 3.3 V is 1.19966 V in the 1.2 V range and 2.39923 V in the 2.4 V range. Over
+3.0 to 3.6 V and -40 to 85 C the trimmed part then stays within 0.216 % (1.2 V) and 0.218 %
 (2.4 V) of nominal.
 
 A reading from 1.18725 to 1.21446 V gives a code inside the range. Beyond that the routine
@@ -541,7 +564,7 @@ hulref takes its chopper clock in one of two modes, chosen by the static pin clk
    * - high
      - 400 kHz, duty 25 to 75 %
      - 200 kHz
-     - none beyond the phase asymmetry of the divider and drivers, at most 0.0494 % of the
+     - none beyond the phase asymmetry of the divider and drivers, at most 0.0478 % of the
        period with the phase generator drawn (CI, row clkdiv_phase_asymmetry, at 30 and 70 %
        duty, slow_cold)
 
@@ -653,8 +676,8 @@ Start-up and restart
 --------------------
 
 From a supply ramp of 10 us or 1 ms, VREF is within 0.1 % of its final chopped average at
-most 0.249 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
-worst at slow_cold with the 10 us ramp in the 1.2 V range). hulref_startup pulls the pass gate
+most 0.198 ms after the supply passes 3.0 V, at every corner in both ranges (CI, row startup,
+worst at slow_cold with the 10 us ramp in the 2.4 V range). hulref_startup pulls the pass gate
 down until the core's sense current flows, and then lets go (its kick net reaches at most
 15 mV over the whole trim sweep, CI row startup_release).
 
@@ -691,14 +714,14 @@ are held low, and an NMOS switch pulls vref to vss, so the ADC never sees a floa
      - 0.011 / 0.006
      - 10
    * - from en rising to VREF within 0.1 % of its final average (ms)
-     - 0.230
-     - 0.270
-     - 0.206
+     - 0.186
+     - 0.221
+     - 0.166
      - 1
    * - the same after en drops for 10 us during a start-up (ms)
-     - 0.215
-     - 0.257
-     - 0.184
+     - 0.171
+     - 0.205
+     - 0.146
      - 1
 
 All figures are from CI (rows pd_current, pd_vref, wake and wake_restart). The current is the
@@ -716,13 +739,13 @@ Noise
 The noise figures are estimates from ngspice's .noise in each static phase, since ngspice has
 no periodic noise analysis. They cannot show the chopper, which moves the flicker noise of the
 devices between the choppers up to 200 kHz, where the ripple filter and the loop attenuate it.
-Over the corners the estimate is 69.6 to 93.5 uVrms from 10 Hz to 100 kHz in the 1.2 V range
+Over the corners the estimate is 76.7 to 103.8 uVrms from 10 Hz to 100 kHz in the 1.2 V range
 (CI), against the stretch limit of 50 uVrms.
 
 To see how much of it the chopper takes away, benches/plot_noise.sp prints every device's
 contribution in both static phases at tt (run P, bench plot_noise), and hulref/plot_noise.py
 adds them up by block, in power, averaged over the phases. The total is 83.3 uVrms, with only
-the core drawn, against 81.8 uVrms in CI with every leaf drawn.
+the core drawn, against 90.6 uVrms in CI with every leaf drawn.
 
 .. list-table::
    :header-rows: 1
@@ -877,7 +900,7 @@ its value once the wake-up time has passed (0.212 ms, the wake bench at tt). Wit
 the ripple follows a toggle of clk's rising edges, cleared while en is low. The defaults are
 the tt fit. The residual (-0.15 mV at VREF) is the mean of 16 mismatch samples at tt in the CI
 run with only the core drawn, and the ripple (0.0046 % peak to peak) is the worst corner without
-mismatch in the same run. This revision's CI, with every leaf drawn, gives -0.11 mV and
+mismatch in the same run. This revision's CI, with every leaf drawn, gives -0.07 mV and
 0.0043 %, and the defaults were not refitted. The
 model's testbench checks the divided clock at 30 % duty, the
 power-down, the cleared divider and the wake-up delay after the comparison points, and stops
@@ -886,10 +909,8 @@ the model bench with an error if any of them is wrong.
 The model bench fits the parameters at each corner from static-phase operating points of the
 whole circuit and of the buffer with its range divider, runs the model in Icarus at -40, 27 and
 85 C, 3.0 and 3.6 V, codes 0, 16 and 31 in both ranges, and compares vref_static with the
-transistors' static phases averaged. The largest difference is 1.49 mV in the 1.2 V range and
-3.00 mV in the 2.4 V range, both at fast_hot, 85 C, 3.0 V and code 31 (CI). The model does
-not follow the loss of amplifier gain at 85 C and 3.0 V, where VREF moves by 1.5 to 2.7 mV/V
-with the supply against 0.12 to 0.16 mV/V at 27 C, because k_vdd is fitted at 27 C.
+transistors' static phases averaged. The largest difference is 0.17 mV in the 1.2 V range and
+0.32 mV in the 2.4 V range, both at slow_cold, the latter at 85 C, 3.0 V and code 0 (CI).
 ``make model-sweep`` runs the fitted model over every code, -40 to 85 C in 5 C steps, three
 supplies and both ranges at each corner, and writes doc/model_sweep.rst.
 

@@ -197,12 +197,15 @@ The units are now 0.35 x 40 in the same counts, so every copy keeps its ratio an
 rises by 0.17 V: at 3.0 V and 85 C it sits at 1.38 V or more, 0.34 V above n2, and at 3.6 V at
 most 2.06 V, 0.54 V below the PMOS cascode's source (extracted operating points). The loop gain
 at 10 Hz is 49.5 to 52 dB there (schematic), the supply rejection 52.3 to 59.0 dB and the
-residual -0.59 mV at 3 sigma over 16 samples (every leaf extracted, signoff sim).
+residual -0.59 mV at 3 sigma over 16 samples (every leaf extracted, signoff sim). In CI the
+stretch row noise rose from 69.6 to 93.5 uVrms to 76.7 to 103.8 uVrms over the corners; the
+cause was not traced.
 
 Units of 0.35 x 27 came first. They raised the gate by 0.32 V and the loop gain to 58 dB, but
 ngspice's dynamic gmin stepping then failed at about half of the whole circuit's operating
-points and fell back to true gmin stepping. In a CI pass the trim bench took 205 CPU-minutes
-instead of 77, and 12 of its 144 runs were void: one operating point had failed outright and
+points and fell back to true gmin stepping. One trim sweep of 84 operating points took 78 s
+against 36 s with 0.35 x 54 (schematic, same machine), the trim bench of a CI pass took 205
+CPU-minutes, and 12 of its 144 runs were void: one operating point had failed outright and
 the bench read a core at a fraction of its current. A transient from such a point recovered,
 so it was no stuck state. The failures came only with both the vbn copy and the PMOS-bias copy
 on the short units, and they begin between 0.35 x 40 (none in one trim sweep of 84 operating

@@ -161,75 +161,78 @@ the leaves' own rows in signoff/hulref_LEAF.toml, and the last is the macro's.
 
 | row | worst | limit | margin | unit | where | status |
 |---|---|---|---|---|---|---|
-| vref_error_trimmed | 0.5509 | at most 1 | 0.449 | % | slow_cold range_sel=1 sample 14 | met |
-| tc_box | 15.03 | at most 40 | 25 | ppm/C | tt range_sel=0 | met |
-| tc_box_mismatch (stretch) | 36.14 | at most 60 | 23.9 | ppm/C | tt range_sel=0 sample 20 | met |
-| offset_chopped_3sigma | -0.621 | -1 to 1 | 0.379 | mV | tt range_sel=0, 3sigma of 16 samples | met |
-| offset_chopped_samples | -0.3712 | -1 to 1 | 0.629 | mV | tt range_sel=0 sample 8 | met |
-| offset_chopped_corners | -0.1182 | -1 to 1 | 0.882 | mV | fast_hot range_sel=0 | met |
+| vref_error_trimmed | 0.5285 | at most 1 | 0.472 | % | fast_hot range_sel=1 sample 18 | met |
+| tc_box | 15.14 | at most 40 | 24.9 | ppm/C | tt range_sel=0 | met |
+| tc_box_mismatch (stretch) | 36.54 | at most 60 | 23.5 | ppm/C | tt range_sel=0 sample 20 | met |
+| offset_chopped_3sigma | -0.5785 | -1 to 1 | 0.421 | mV | tt range_sel=0, 3sigma of 16 samples | met |
+| offset_chopped_samples | -0.3345 | -1 to 1 | 0.665 | mV | tt range_sel=0 sample 8 | met |
+| offset_chopped_corners | -0.07363 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
 | offset_unchopped_3sigma (stretch) | -26.84 | -1 to 1 | -25.8 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
-| ripple | 0.02211 | at most 0.15 | 0.128 | % of VREF p-p | tt range_sel=1 sample 15 | met |
-| ripple_corners | 0.004328 | at most 0.15 | 0.146 | % of VREF p-p | fast_hot range_sel=0 | met |
-| psrr_1khz | 52.07 | at least 45 | 7.07 | dB | slow_cold range_sel=1 | met |
-| startup | 0.2487 | at most 1 | 0.751 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
-| supply_current | 70.07 | at most 120 | 49.9 | uA | tt range_sel=0 | met |
-| noise (stretch) | 93.54 | at most 50 | -43.5 | uVrms | fast_hot range_sel=0 | missed, printed |
+| ripple | 0.02816 | at most 0.15 | 0.122 | % of VREF p-p | tt range_sel=1 sample 15 | met |
+| ripple_corners | 0.004321 | at most 0.15 | 0.146 | % of VREF p-p | fast_hot range_sel=0 | met |
+| psrr_1khz | 52.1 | at least 45 | 7.1 | dB | slow_cold range_sel=1 | met |
+| startup | 0.1981 | at most 1 | 0.802 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
+| supply_current | 70.09 | at most 120 | 49.9 | uA | tt range_sel=0 | met |
+| noise (stretch) | 103.8 | at most 50 | -53.8 | uVrms | fast_hot range_sel=0 | missed, printed |
 | trim_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
 | trim_span_low | 3.026 | at least 3 | 0.026 | % of RPTAT | fast_hot | met |
 | trim_span_high | 3.026 | at least 3 | 0.0259 | % of RPTAT | fast_hot | met |
-| model_vref_1v2 | 1.488 | at most 2 | 0.512 | mV | fast_hot | met |
-| model_vref_2v4 | 3.001 | at most 4 | 0.999 | mV | fast_hot | met |
-| function_typical | 0.02392 | -1 to 1 | 0.976 | % | tt range_sel=1 | met |
-| function | 0.2451 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
-| core_loop_pm | 80.76 | at least 45 | 35.8 | deg | tt | met |
-| core_loop_gm | 38.61 | at least 10 | 28.6 | dB | fast_hot | met |
+| model_vref_1v2 | 0.1659 | at most 2 | 1.83 | mV | slow_cold | met |
+| model_vref_2v4 | 0.3173 | at most 4 | 3.68 | mV | slow_cold | met |
+| function_typical | 0.03062 | -1 to 1 | 0.969 | % | tt range_sel=1 | met |
+| function | 0.2541 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
+| core_loop_pm | 78.24 | at least 45 | 33.2 | deg | tt | met |
+| core_loop_gm | 35.69 | at least 10 | 25.7 | dB | fast_hot | met |
 | buffer_loop_pm | 59.35 | at least 45 | 14.4 | deg | fast_hot range_sel=1 | met |
-| buffer_loop_gm | 18.87 | at least 10 | 8.87 | dB | fast_hot range_sel=1 | met |
-| model_k_range_2v4 | 1.9999 | 1.99 to 2.01 | 0.00988 | V/V | fast_hot | met |
+| buffer_loop_gm | 18.86 | at least 10 | 8.86 | dB | fast_hot range_sel=1 | met |
+| model_k_range_2v4 | 2 | 1.99 to 2.01 | 0.00988 | V/V | fast_hot | met |
 | phase_overlap | 0.135 | at most 3 | 2.87 | ns | slow_cold | met |
 | phase_margin | 18.14 | at least 5 | 13.1 | ns | slow_cold | met |
-| sink_drain_slow_cold | 0.6518 | 0.61 to 0.99 | 0.0418 | V | slow_cold range_sel=0 | met |
-| sink_drain_fast_hot | 1.103 | 0.93 to 1.33 | 0.173 | V | fast_hot range_sel=0 | met |
-| startup_release | 0.01538 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 19 | met |
-| pd_current | 0.007596 | at most 0.1 | 0.0924 | uA | fast_hot clock=2 range_sel=0 | met |
-| pd_vref | 0.0115 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
+| sink_drain_slow_cold | 0.652 | 0.61 to 0.99 | 0.042 | V | slow_cold range_sel=0 | met |
+| sink_drain_fast_hot | 1.104 | 0.93 to 1.33 | 0.174 | V | fast_hot range_sel=0 | met |
+| startup_release | 0.01539 | at most 0.3 | 0.285 | V | tt range_sel=0 sample 19 | met |
+| pd_current | 0.007595 | at most 0.1 | 0.0924 | uA | fast_hot clock=2 range_sel=0 | met |
+| pd_vref | 0.01154 | at most 10 | 9.99 | mV | fast_hot clock=0 range_sel=0 | met |
 | pd_switch_leakage | 15.13 | at most 1000 | 985 | pA | fast_hot clock=0 range_sel=1 | met |
-| wake | 0.2702 | at most 1 | 0.73 | ms | slow_cold range_sel=1 restart=0 | met |
-| wake_restart | 0.2565 | at most 1 | 0.743 | ms | slow_cold range_sel=0 restart=1 | met |
-| clkdiv_phase_asymmetry | 0.04942 | at most 0.05 | 0.00058 | % | slow_cold | met |
+| wake | 0.221 | at most 1 | 0.779 | ms | slow_cold range_sel=1 restart=0 | met |
+| wake_restart | 0.2053 | at most 1 | 0.795 | ms | slow_cold range_sel=0 restart=1 | met |
+| clkdiv_phase_asymmetry | 0.04778 | at most 0.05 | 0.00222 | % | slow_cold | met |
 | clkdiv_phase_overlap | 0.134 | at most 3 | 2.87 | ns | slow_cold | met |
-| clkdiv_phase_margin | 18.14 | at least 5 | 13.1 | ns | slow_cold | met |
-| core_vtrim_code16 | 0.251 | -1 to 1 | 0.749 | % | fast_hot range_sel=0 | met |
-| ota_core_loop_pm | 80.68 | at least 45 | 35.7 | deg | tt | met |
-| buffer_drawn_loop_pm | 60.24 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
-| range_function_2v4 | 0.242 | -2 to 2 | 1.76 | % | fast_hot range_sel=1 | met |
+| clkdiv_phase_margin | 18.12 | at least 5 | 13.1 | ns | slow_cold | met |
+| psrr_1khz_low_supply_hot | 52.34 | at least 45 | 7.34 | dB | slow_cold range_sel=1 temp=85 vdd=3.0 | met |
+| offset_chopped_3sigma_low_supply_hot | -0.5892 | -1 to 1 | 0.411 | mV | fast_hot range_sel=0 temp=85 vdd=3.0, 3sigma of 16 samples | met |
+| core_vtrim_code16 | 0.256 | -1 to 1 | 0.744 | % | fast_hot range_sel=0 | met |
+| ota_core_loop_pm | 78.18 | at least 45 | 33.2 | deg | tt | met |
+| buffer_drawn_loop_pm | 60.25 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
+| range_function_2v4 | 0.2499 | -2 to 2 | 1.75 | % | fast_hot range_sel=1 | met |
 | trim_drawn_step | 0.1979 | at most 0.2 | 0.0021 | % of RPTAT | slow_cold | met |
-| bias_psrr_1khz | 53.26 | at least 45 | 8.26 | dB | slow_cold range_sel=1 | met |
-| startup_drawn | 0.236 | at most 1 | 0.764 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
+| bias_psrr_1khz | 53.31 | at least 45 | 8.31 | dB | slow_cold range_sel=1 | met |
+| startup_drawn | 0.1879 | at most 1 | 0.812 | ms | slow_cold ramp=1e-05 range_sel=0 | met |
 | phase_drawn_margin | 18.23 | at least 5 | 13.2 | ns | slow_cold | met |
-| macro_function | 0.2402 | -2 to 2 | 1.76 | % | fast_hot range_sel=0 | met |
+| macro_function | 0.2491 | -2 to 2 | 1.75 | % | fast_hot range_sel=0 | met |
 
 
 At tt with no mismatch, code 16 gives 1.2005 V at 27 C and the trim routine picks code 15. The
-core loop crosses at 5.2 to 7.4 kHz over the corners, and the buffer loop at 271 to 462 kHz.
-The residual offset at VREF is 0.62 mV at 3 sigma over 16 samples (mean -0.11 mV, sigma
-0.17 mV), beside an unchopped offset of 26.8 mV at 3 sigma, and -0.085 mV at tt without
-mismatch. Extraction numbers each drawn leaf's devices anew, which moves the mismatch draws, so
-these 16 samples are not those of the revision with five leaves drawn (0.66 mV, mean -0.08 mV,
-sigma 0.19 mV). The model's largest difference from the transistors is at 85 C, 3.0 V and
-code 31 at every corner (doc/failures.rst, "Supply sensitivity at 85 C and 3.0 V").
+core loop crosses at 6.6 to 9.4 kHz over the corners, and the buffer loop at 271 to 462 kHz.
+The residual offset at VREF is 0.58 mV at 3 sigma over 16 samples (mean -0.07 mV, sigma
+0.17 mV), beside an unchopped offset of 26.8 mV at 3 sigma, and -0.049 mV at tt without
+mismatch. At 3.0 V and 85 C together the supply rejection is 52.3 to 59.0 dB over the three
+processes and both ranges, and the residual with fast transistors 0.59 mV at 3 sigma (rows
+psrr_1khz_low_supply_hot and offset_chopped_3sigma_low_supply_hot; doc/failures.rst, "Amplifier
+output cascode out of saturation at 3.0 V and 85 C"). The model's largest difference from the
+transistors is 0.17 mV in the 1.2 V range and 0.32 mV in the 2.4 V range, both at slow_cold.
 
-In clkdiv mode the two chopper phases differ by at most 0.0494 % of the chopper period, at
-slow_cold, against 0.05 %. That is 2.5 ns of the 5 us period, and it comes from the drawn phase
+In clkdiv mode the two chopper phases differ by at most 0.0478 % of the chopper period, at
+slow_cold, against 0.05 %. That is 2.4 ns of the 5 us period, and it comes from the drawn phase
 generator's wiring (0.0077 % with it as schematic; doc/failures.rst, "Divider phase asymmetry
-in the drawn phase generator"), so this row has almost no margin left. The macro's extraction
+in the drawn phase generator"), so this row has little margin left. The macro's extraction
 carries 5.6 pF of wiring in all, 545 fF of it on the pass gate, and its output error at code 16
 is within 0.009 % (0.1 mV at 1.2 V) of the same figure with the leaves extracted apart.
 
-With en low the supply current is at most 7.6 nA (fast_hot, every clock case), VREF is at most 11 uV
+With en low the supply current is at most 7.6 nA (fast_hot, every clock case), VREF is at most 12 uV
 50 us after en falls, and each power-down switch leaks at most 15 pA at 85 C while en is high.
-From en rising, VREF is within 0.1 % of its final average after 0.205 to 0.270 ms, and after
-0.184 to 0.257 ms from the last rise when en drops for 10 us during a start-up.
+From en rising, VREF is within 0.1 % of its final average after 0.166 to 0.221 ms, and after
+0.146 to 0.205 ms from the last rise when en drops for 10 us during a start-up.
 
 Four planted circuit faults, each a patch in tests/faults that signoff applies to a copy, must
 make their row fail, and in the CI run above each did:
@@ -237,7 +240,7 @@ make their row fail, and in the CI run above each did:
 | fault | row | with the fault | without |
 |---|---|---|---|
 | trim bits reversed | trim_step | 5.91 % of RPTAT | 0.198 |
-| 2.4 V range feedback one unit up the divider, in the schematic and the drawn divider | function_typical | -2.36 % (2.4 V range) | +0.024 |
+| 2.4 V range feedback one unit up the divider, in the schematic and the drawn divider | function_typical | -2.35 % (2.4 V range) | +0.031 |
 | the same patch | model_k_range_2v4 | 1.9522 at every corner | 1.9999 |
 | start-up kick left enabled with en low, in the schematic and the drawn start-up | pd_current | 14.1 to 18.9 uA | 0.0076 |
 
@@ -255,65 +258,55 @@ PASS on its own rows before the modes were added), `make model-sweep` runs the f
 every code, temperature and supply (doc/model_sweep.rst), and `make plots` makes the datasheet's
 curves. The sweeps now simulate every leaf extracted, as CI does, except `make plots`, whose
 noise split groups the amplifier's sources by their schematic names and which keeps only the
-core drawn. None of these targets was rerun after the last seven leaves were drawn.
+core drawn. None of these targets was rerun after the last seven leaves were drawn or after the pass
+device's degeneration units were shortened to 0.35 x 40, so their figures are those of the
+earlier circuit.
 
 ## CPU time
 
-The minutes below are the summed run times of each bench in the .ci/run pass on a clean clone of
-the committed circuit, with one single-threaded ngspice run a core and eight at a time, taken
-from the run folders' file times. DRC, LVS, extraction and LEF of the eight leaves and the
-macro, and the layout fault's LVS, took about 100 s in all and are left out. The pass took
-35.6 minutes of wall time on 8 cores and 235.8 CPU-minutes of simulation, against the 200 that
-this revision allows (signoff/pending, ci_cpu). The pass with five leaves drawn took 210.6.
-Against that pass trim took 7 CPU-minutes more and the start-up bench 3 more, with the bias,
-start-up and phase generator now extracted in both, and the new leaves' own configurations and
-the macro's add 12.0. On a 2-core machine the same simulation needs about 118 minutes by this
-measure, and .ci/run about 121, which is over CI's 120 minutes. A run alone is 10 to 15 %
-faster than in a pass of eight (one trim run, tt sample 1, took 33.6 s alone against 39.4 s in
-the pass), so a 2-core machine should come nearer 103 to 109 minutes, with little margin.
+The .ci/run pass of this revision, on a clean clone of the committed circuit, is not a clean
+measure of CPU time. A `signoff sim` started on this machine before the pass was left running
+by mistake and ran eight more ngspice processes beside it for its first 45 minutes, during the
+whole trim bench and the first chop runs. The machine also ran slower than in the last
+revision's pass: the same trim run of the circuit before this revision took 0.9 minutes alone
+here against 0.56 then. The pass took 93 minutes of wall time on 8 cores and 631 CPU-minutes
+of simulation by its run folders' file times. DRC, LVS, extraction and LEF are left out, as
+before.
 
-Some cuts were measured outside CI, on copies of the pass's run folders, and none was taken. A
-chop transient with its largest step raised from 20 to 100 ns took 78 to 90 s instead of 95 to
-101 s over four runs (tt samples 1, 8 and 15, and fast_hot), with every figure within 0.9 uV of
-the pass's, which is about 10 CPU-minutes over the 38 runs, and 250 ns saved a few percent more
-with the offset 1.1 uV off. The edges of the clock and the phases, not the largest step, set
-most of the chop transient's 21,567 time points. In the start-up and wake-up benches a largest
-step of 100 or 200 ns instead of 50 ns moved VREF's final average by up to 0.16 mV, so those
-steps stay. Dynamic gmin stepping with a factor of 30 or
-100 instead of 10, and source stepping, did not speed up the trim bench's operating points,
-and source stepping reached 0.76 V at -40 C. A dc sweep of the supply in 1 mV steps still fell
-back to gmin stepping at every point with 1000 iterations allowed, so Newton fails even next to
-a solution. KLU reports the matrix singular at one node at each such point and Sparse 1.3 does
-not, and 1 Gohm from every inner net of the phase generator to vss removed neither the
-singular report nor the fallback.
+The estimate below is at the last pass's speed. Eight trim runs at tt, eight at a time with
+nothing else running, took 0.90 minutes each, as the earlier circuit's run did on the same
+day, so the trim bench costs what it did then. Eight chop runs took 2.4 to 3.0 minutes each,
+which is the last pass's 1.86 minutes scaled by 150/175 for the shorter transient and by the
+machine's 1.6. The rest is the last pass's figure for each bench, and the new rows add 16 chop
+runs and 6 psrr runs. This comes to about 252 CPU-minutes against the 200 that this revision
+allows (signoff/pending, ci_cpu), or about 126 minutes of simulation on a 2-core machine by
+this measure, over CI's 120.
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| trim | 145 | 77.0 |
-| chop | 38 | 70.6 |
-| startup | 12 | 35.6 |
-| wake | 9 | 13.8 |
-| func | 6 | 5.7 |
-| pd | 15 | 2.3 |
-| phase | 3 | 1.7 |
-| codes | 3 | 1.5 |
-| model | 3 | 1.4 |
-| iq, opbias | 4 | 1.2 |
-| psrr, noise, coreloop, bufloop | 18 | 1.5 |
-| planted fault trim bits reversed (codes at 3 corners) | 3 | 1.4 |
-| planted fault range tap one off, schematic and layout (func at tt, both ranges) | 2 | 2.0 |
-| planted fault range tap one off, schematic and layout (model at 3 corners) | 3 | 1.5 |
-| planted fault start-up kick in power-down, schematic and layout (pd at 3 corners, 4 clock cases) | 12 | 2.2 |
-| hulref_core: core bench, layout fault | 3 | 0.1 |
-| hulref_ota: coreloop | 3 | 0.2 |
-| hulref_buffer: bufloop | 6 | 0.4 |
-| hulref_range: func | 3 | 2.4 |
-| hulref_trim: codes | 3 | 1.1 |
-| hulref_bias: psrr | 6 | 0.3 |
-| hulref_startup: startup | 3 | 4.0 |
-| hulref_phase: phase | 3 | 1.6 |
-| hulref_top: func on the macro | 6 | 6.1 |
-| total | 312 | 235.8 |
+The chop transient now stops at 150 us instead of 175 us (doc/failures.rst, "Chop tolerances
+that move the residual"), which saves about 14 % of each chop run and pays for part of the 16
+chop runs of offset_chopped_3sigma_low_supply_hot. Cuts measured in the last revision and not
+taken: a largest chop step of 100 ns instead of 20 ns (about 15 % of chop, figures within
+0.9 uV on the earlier circuit), and a longer largest step in the start-up and wake-up benches,
+which moved VREF's final average by up to 0.16 mV. The trim bench's operating points still end
+in dynamic gmin stepping from zero, since Newton does not converge on the whole circuit.
+
+| bench | runs | CPU minutes in this pass | estimate at the last pass's speed |
+|---|---|---|---|
+| trim | 145 | 351.1 | 77 |
+| chop | 54 | 154.9 | 86 |
+| startup | 12 | 66.5 | 35.6 |
+| wake | 9 | 22.6 | 13.8 |
+| func | 6 | 11.9 | 5.7 |
+| pd | 15 | 5.3 | 2.3 |
+| phase | 3 | 3.9 | 1.7 |
+| codes | 3 | 2.1 | 1.5 |
+| iq, opbias | 4 | 1.6 | 1.2 |
+| model | 3 | not measured (its folders hold no deck) | 1.4 |
+| psrr, noise, coreloop, bufloop | 24 | 3.1 | 2.0 |
+| planted faults (codes, func, model, pd; model not measured) | 20 | 8.2 | 7.1 |
+| leaves' own configurations | 30 | 15.9 | 10.1 |
+| hulref_top: func on the macro | 6 | 10.9 | 6.1 |
+| total | 334 | 631 without the model runs | 252 |
 
 ## Build and check
 
@@ -348,9 +341,9 @@ runs `make test` and prints signoff/pending.
 | every leaf drawn | DRC and LVS clean, each with its own row met at the three corners, extracted into every row of signoff/hulref.toml |
 | the macro with its LEF | DRC, LVS, LEF and macro_function pass in signoff/hulref_top.toml, 396.40 x 476.71 um |
 | every binding row | met in CI, figures above |
-| power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0006 % of margin at slow_cold |
+| power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0022 % of margin at slow_cold |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
 | planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down in the schematic and the drawn start-up (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 235.8 CPU-minutes and 35.6 minutes of wall time on 8 cores in the last pass; the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 103 to 121 minutes against CI's 120, listed in signoff/pending |
+| sign-off CPU time | about 252 CPU-minutes at the last revision's machine speed (the pass itself, 631 CPU-minutes and 93 minutes of wall time, ran beside a stray simulation on a slower machine); the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 126 minutes against CI's 120, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
