@@ -156,8 +156,9 @@ made on a clean clone, with the circuit as committed here: every leaf extracted 
 as schematics, and the whole macro extracted flat in signoff/hulref_top.toml. Worst is the
 figure furthest towards its limit over the corners, ranges and mismatch samples that the row
 asks for, and the margin is its distance from the nearer limit. model_k_range_2v4 and the rows
-from phase_overlap to clkdiv_phase_margin are the project's own, the eight rows after them are
-the leaves' own rows in signoff/hulref_LEAF.toml, and the last is the macro's.
+from phase_overlap to offset_chopped_3sigma_low_supply_hot are the project's own, the eight
+rows after them are the leaves' own rows in signoff/hulref_LEAF.toml, and the last is the
+macro's.
 
 | row | worst | limit | margin | unit | where | status |
 |---|---|---|---|---|---|---|
