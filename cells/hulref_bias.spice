@@ -5,9 +5,8 @@
 * their current. The length of their degeneration unit sets the pass gate's level: at 3.0 V and
 * 85 C the gate sits at 1.38 V or more, 0.34 V above the source of the amplifier's NMOS output
 * cascode, and at 3.6 V at most 2.06 V, 0.54 V below the PMOS cascode's source (extracted
-* operating points). Shorter units raise it further, but ngspice's dynamic gmin stepping then
-* fails on the whole circuit: at 1 of 84 operating points of one trim sweep with 0.35 x 36, at
-* about half of them with 0.35 x 27.
+* operating points). Shorter units make ngspice's dynamic gmin stepping fail on the whole circuit
+* (doc/failures.rst, "Amplifier output cascode out of saturation at 3.0 V and 85 C").
 
 * pass device, 5 uA into the core
 XRp1 vdd rp1 vss sky130_fd_pr__res_high_po W=0.35 L=40  ; unit of every copy's degeneration, 41 kohm, its length set as above

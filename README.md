@@ -271,17 +271,16 @@ by mistake and ran eight more ngspice processes beside it for its first 45 minut
 whole trim bench and the first chop runs. The machine also ran slower than in the last
 revision's pass: the same trim run of the circuit before this revision took 0.9 minutes alone
 here against 0.56 then. The pass took 93 minutes of wall time on 8 cores and 631 CPU-minutes
-of simulation by its run folders' file times. DRC, LVS, extraction and LEF are left out, as
-before.
+of simulation by its run folders' file times. DRC, LVS, extraction and LEF are left out.
 
 The estimate below is at the last pass's speed. Eight trim runs at tt, eight at a time with
-nothing else running, took 0.90 minutes each, as the earlier circuit's run did on the same
-day, so the trim bench costs what it did then. Eight chop runs took 2.4 to 3.0 minutes each,
-which is the last pass's 1.86 minutes scaled by 150/175 for the shorter transient and by the
-machine's 1.6. The rest is the last pass's figure for each bench, and the new rows add 16 chop
-runs and 6 psrr runs. This comes to about 252 CPU-minutes against the 200 that this revision
-allows (signoff/pending, ci_cpu), or about 126 minutes of simulation on a 2-core machine by
-this measure, over CI's 120.
+nothing else running, took 0.90 minutes each, and one run of the earlier circuit alone took the
+same on the same day, so the trim bench costs about what it did then. Eight chop runs took 2.4
+to 3.0 minutes each, close to the last pass's 1.86 minutes scaled by 150/175 for the shorter
+transient and by the machine's 1.6. The rest is the last pass's figure for each bench, and the
+new rows add 16 chop runs and 6 psrr runs. This comes to about 252 CPU-minutes against the 200
+that this revision allows (signoff/pending, ci_cpu), or about 126 minutes of simulation on a
+2-core machine by this measure, over CI's 120.
 
 The chop transient now stops at 150 us instead of 175 us (doc/failures.rst, "Chop tolerances
 that move the residual"), which saves about 14 % of each chop run and pays for part of the 16
