@@ -146,7 +146,8 @@ Operating conditions
      - 100
      - 100
      - pF
-     - every row was simulated with 100 pF
+     - every row was simulated with 100 pF. The ripple figures need 100 pF; with 1 pF the
+       ripple exceeds 0.15 % p-p in the 2.4 V range.
    * - DC load on vref
      -
      - 0
@@ -220,7 +221,7 @@ table of runs below.
      - 1.75
      - CI
    * - residual offset at VREF, chopped, 3 sigma
-     - tt, 1.2 V range, 16 samples
+     - tt, 1.2 V range, 16 samples, leaves extracted apart
      - -0.579
      -
      -
@@ -229,7 +230,7 @@ table of runs below.
      - 0.421
      - CI
    * - residual offset at VREF, chopped, worst sample
-     - tt, 1.2 V range, 16 samples
+     - tt, 1.2 V range, 16 samples, leaves extracted apart
      - -0.335
      -
      -
@@ -238,7 +239,7 @@ table of runs below.
      - 0.665
      - CI
    * - residual offset at VREF, chopped, corners
-     - 1.2 V range, no mismatch
+     - 1.2 V range, no mismatch, leaves extracted apart
      - -0.074
      - -0.049
      -
@@ -283,7 +284,7 @@ table of runs below.
      - 0.0022
      - CI
    * - ripple at VREF, peak to peak
-     - both ranges, 100 pF, 16 samples
+     - both ranges, 100 pF, 16 samples, leaves extracted apart
      -
      - 0.0035 / 0.0022
      - 0.0282
@@ -310,7 +311,7 @@ table of runs below.
      - 7.34
      - CI
    * - residual offset at VREF, chopped, 3 sigma, 3.0 V and 85 C
-     - fast transistors, 1.2 V range, 16 samples
+     - fast transistors, 1.2 V range, 16 samples, leaves extracted apart
      - -0.589
      -
      -
@@ -455,12 +456,13 @@ table of runs below.
      - CI
 
 Where a cell holds two figures, the first is the 1.2 V range and the second the 2.4 V range,
-except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The
-typical output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
+except for start-up, where they are the 10 us and the 1 ms ramp in the 1.2 V range. The typical
+output error is the trim bench's own figure at tt (trimmed to code 15, over supply and
 temperature). The worst ripple, 0.0282 %, is 0.68 mV in the 2.4 V range, against 3.6 mV
-allowed. The worst start-up is at slow_cold with the 10 us ramp in the 2.4 V range. The two
-stretch rows that miss, noise and the unchopped offset, gate nothing and are explained under
-Noise and Clock.
+allowed. On the drawn macro the wiring between the leaves couples ph1 and ph2 into the core,
+which raises the ripple well above these figures. The worst start-up is at slow_cold with the
+10 us ramp in the 2.4 V range. The two stretch rows that miss, noise and the unchopped offset,
+gate nothing and are explained under Noise and Clock.
 
 The core loop crosses at 6.6 to 9.4 kHz over the corners and the buffer loop at 271 to
 462 kHz (CI).

@@ -165,12 +165,12 @@ macro's.
 | vref_error_trimmed | 0.5285 | at most 1 | 0.472 | % | fast_hot range_sel=1 sample 18 | met |
 | tc_box | 15.14 | at most 40 | 24.9 | ppm/C | tt range_sel=0 | met |
 | tc_box_mismatch (stretch) | 36.54 | at most 60 | 23.5 | ppm/C | tt range_sel=0 sample 20 | met |
-| offset_chopped_3sigma | -0.5785 | -1 to 1 | 0.421 | mV | tt range_sel=0, 3sigma of 16 samples | met |
-| offset_chopped_samples | -0.3345 | -1 to 1 | 0.665 | mV | tt range_sel=0 sample 8 | met |
-| offset_chopped_corners | -0.07363 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0 | met |
+| offset_chopped_3sigma | -0.5785 | -1 to 1 | 0.421 | mV | tt range_sel=0, 3sigma of 16 samples, leaves extracted apart | met |
+| offset_chopped_samples | -0.3345 | -1 to 1 | 0.665 | mV | tt range_sel=0 sample 8, leaves extracted apart | met |
+| offset_chopped_corners | -0.07363 | -1 to 1 | 0.926 | mV | fast_hot range_sel=0, leaves extracted apart | met |
 | offset_unchopped_3sigma (stretch) | -26.84 | -1 to 1 | -25.8 | mV | tt range_sel=0, 3sigma of 16 samples | missed, printed |
-| ripple | 0.02816 | at most 0.15 | 0.122 | % of VREF p-p | tt range_sel=1 sample 15 | met |
-| ripple_corners | 0.004321 | at most 0.15 | 0.146 | % of VREF p-p | fast_hot range_sel=0 | met |
+| ripple | 0.02816 | at most 0.15 | 0.122 | % of VREF p-p | tt range_sel=1 sample 15, leaves extracted apart | met |
+| ripple_corners | 0.004321 | at most 0.15 | 0.146 | % of VREF p-p | fast_hot range_sel=0, leaves extracted apart | met |
 | psrr_1khz | 52.1 | at least 45 | 7.1 | dB | slow_cold range_sel=1 | met |
 | startup | 0.1981 | at most 1 | 0.802 | ms | slow_cold ramp=1e-05 range_sel=1 | met |
 | supply_current | 70.09 | at most 120 | 49.9 | uA | tt range_sel=0 | met |
@@ -201,7 +201,7 @@ macro's.
 | clkdiv_phase_overlap | 0.134 | at most 3 | 2.87 | ns | slow_cold | met |
 | clkdiv_phase_margin | 18.12 | at least 5 | 13.1 | ns | slow_cold | met |
 | psrr_1khz_low_supply_hot | 52.34 | at least 45 | 7.34 | dB | slow_cold range_sel=1 temp=85 vdd=3.0 | met |
-| offset_chopped_3sigma_low_supply_hot | -0.5892 | -1 to 1 | 0.411 | mV | fast_hot range_sel=0 temp=85 vdd=3.0, 3sigma of 16 samples | met |
+| offset_chopped_3sigma_low_supply_hot | -0.5892 | -1 to 1 | 0.411 | mV | fast_hot range_sel=0 temp=85 vdd=3.0, 3sigma of 16 samples, leaves extracted apart | met |
 | core_vtrim_code16 | 0.256 | -1 to 1 | 0.744 | % | fast_hot range_sel=0 | met |
 | ota_core_loop_pm | 78.18 | at least 45 | 33.2 | deg | tt | met |
 | buffer_drawn_loop_pm | 60.25 | at least 45 | 15.2 | deg | fast_hot range_sel=1 | met |
