@@ -265,22 +265,19 @@ earlier circuit.
 
 ## CPU time
 
-The .ci/run pass of this revision, on a clean clone of the committed circuit, is not a clean
-measure of CPU time. A `signoff sim` started on this machine before the pass was left running
-by mistake and ran eight more ngspice processes beside it for its first 45 minutes, during the
-whole trim bench and the first chop runs. The machine also ran slower than in the last
-revision's pass: the same trim run of the circuit before this revision took 0.9 minutes alone
-here against 0.56 then. The pass took 93 minutes of wall time on 8 cores and 631 CPU-minutes
-of simulation by its run folders' file times. DRC, LVS, extraction and LEF are left out.
+The .ci/run pass on commit fcd635c, whose circuit, benches and layout are those of b033b98, ran
+on a clean clone with nothing else running on the machine. It took 56 minutes of wall time on 8
+cores and 373.5 CPU-minutes of simulation by its run folders' file times; DRC, LVS, extraction
+and LEF are left out, and the model's three runs are not measured since their folders hold no
+deck. Every row of the Results table reads the same in this pass and in the pass on b033b98.
+That is over the 200 CPU-minutes that this revision allows (signoff/pending, ci_cpu), and about
+187 minutes of simulation on a 2-core machine, over CI's 120.
 
-The estimate below is at the last pass's speed. Eight trim runs at tt, eight at a time with
-nothing else running, took 0.90 minutes each, and one run of the earlier circuit alone took the
-same on the same day, so the trim bench costs about what it did then. Eight chop runs took 2.4
-to 3.0 minutes each, close to the last pass's 1.86 minutes scaled by 150/175 for the shorter
-transient and by the machine's 1.6. The rest is the last pass's figure for each bench, and the
-new rows add 16 chop runs and 6 psrr runs. This comes to about 252 CPU-minutes against the 200
-that this revision allows (signoff/pending, ci_cpu), or about 126 minutes of simulation on a
-2-core machine by this measure, over CI's 120.
+The machine runs slower than in the last revision's pass: on the day of the pass on b033b98 one
+trim run of the circuit before this revision took 0.9 minutes alone, against 0.56 minutes in
+that pass. Scaled to the last revision's speed from calibration runs made then (eight trim and
+eight chop runs at tt, alone), this revision's simulation comes to about 252 CPU-minutes, or
+about 126 minutes on 2 cores.
 
 The chop transient now stops at 150 us instead of 175 us (doc/failures.rst, "Chop tolerances
 that move the residual"), which saves about 14 % of each chop run and pays for part of the 16
@@ -290,23 +287,23 @@ taken: a largest chop step of 100 ns instead of 20 ns (about 15 % of chop, figur
 which moved VREF's final average by up to 0.16 mV. The trim bench's operating points still end
 in dynamic gmin stepping from zero, since Newton does not converge on the whole circuit.
 
-| bench | runs | CPU minutes in this pass | estimate at the last pass's speed |
-|---|---|---|---|
-| trim | 145 | 351.1 | 77 |
-| chop | 54 | 154.9 | 86 |
-| startup | 12 | 66.5 | 35.6 |
-| wake | 9 | 22.6 | 13.8 |
-| func | 6 | 11.9 | 5.7 |
-| pd | 15 | 5.3 | 2.3 |
-| phase | 3 | 3.9 | 1.7 |
-| codes | 3 | 2.1 | 1.5 |
-| iq, opbias | 4 | 1.6 | 1.2 |
-| model | 3 | not measured (its folders hold no deck) | 1.4 |
-| psrr, noise, coreloop, bufloop | 24 | 3.1 | 2.0 |
-| planted faults (codes, func, model, pd; model not measured) | 20 | 8.2 | 7.1 |
-| leaves' own configurations | 30 | 15.9 | 10.1 |
-| hulref_top: func on the macro | 6 | 10.9 | 6.1 |
-| total | 334 | 631 without the model runs | 252 |
+| bench | runs | CPU minutes in the pass on fcd635c |
+|---|---|---|
+| trim | 145 | 110.9 |
+| chop | 54 | 126.1 |
+| startup | 12 | 55.4 |
+| wake | 9 | 18.5 |
+| func | 6 | 9.7 |
+| pd | 15 | 3.9 |
+| phase | 3 | 3.2 |
+| codes | 3 | 2.1 |
+| iq, opbias | 4 | 2.1 |
+| model | 3 | not measured (its folders hold no deck) |
+| psrr, noise, coreloop, bufloop | 24 | 2.8 |
+| planted faults (codes, func, pd; the model fault not measured) | 17 | 11.7 |
+| leaves' own configurations | 30 | 15.7 |
+| hulref_top: func on the macro | 6 | 11.2 |
+| total | 328 without the model's | 373.5 |
 
 ## Build and check
 
@@ -344,6 +341,6 @@ runs `make test` and prints signoff/pending.
 | power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0022 % of margin at slow_cold |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
 | planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down in the schematic and the drawn start-up (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | about 252 CPU-minutes at the last revision's machine speed (the pass itself, 631 CPU-minutes and 93 minutes of wall time, ran beside a stray simulation on a slower machine); the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 126 minutes against CI's 120, listed in signoff/pending |
+| sign-off CPU time | 373.5 CPU-minutes and 56 minutes of wall time in the pass on fcd635c, on a machine slower than the last revision's (about 252 at that speed); the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 187 minutes against CI's 120, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
