@@ -275,9 +275,9 @@ That is over the 200 CPU-minutes that this revision allows (signoff/pending, ci_
 
 The machine runs slower than in the last revision's pass: on the day of the pass on b033b98 one
 trim run of the circuit before this revision took 0.9 minutes alone, against 0.56 minutes in
-that pass. Scaled to the last revision's speed from calibration runs made then (eight trim and
-eight chop runs at tt, alone), this revision's simulation comes to about 252 CPU-minutes, or
-about 126 minutes on 2 cores.
+the last revision's pass. Scaled to the last revision's speed from calibration runs made then
+(eight trim and eight chop runs at tt, alone), this revision's simulation comes to about 252
+CPU-minutes, or about 126 minutes on 2 cores.
 
 The chop transient now stops at 150 us instead of 175 us (doc/failures.rst, "Chop tolerances
 that move the residual"), which saves about 14 % of each chop run and pays for part of the 16
@@ -341,6 +341,6 @@ runs `make test` and prints signoff/pending.
 | power-down (en) and clock divider (clkdiv) | rows pd_current, pd_vref, pd_switch_leakage, wake, wake_restart and clkdiv_phase rows met at every corner in CI; clkdiv_phase_asymmetry with 0.0022 % of margin at slow_cold |
 | real-number model and its bench | model_vref rows met at the three corners in CI |
 | planted faults: trim bits reversed (trim_step), range tap one off in the schematic and the drawn divider (function_typical and model_k_range_2v4), start-up kick in power-down in the schematic and the drawn start-up (pd_current), Q2 emitter on the dummies (LVS) | caught in CI |
-| sign-off CPU time | 373.5 CPU-minutes and 56 minutes of wall time in the pass on fcd635c, on a machine slower than the last revision's (about 252 at that speed); the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 187 minutes against CI's 120, listed in signoff/pending |
+| sign-off CPU time | 373.5 CPU-minutes and 56 minutes of wall time in the pass on fcd635c (see CPU time); the 200-minute limit and the 150-minute aim are missed, and a 2-core machine would need about 187 minutes against CI's 120, listed in signoff/pending |
 | datasheet | doc/datasheet.rst, with its curves |
 | stretch rows noise and offset_unchopped_3sigma | missed, printed, listed in signoff/pending |
